@@ -1,0 +1,108 @@
+* rrl_tb.sp : ripple-reduction loop, integrator direction and injected current
+* ==========================================================================
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/xschem/rrl.spice
+.include build/xschem/chop_lv.spice
+.param vdd=1.8
+.temp 27
+
+.param vmid={vdd/2} vpp=0.1 vfirst=0.7 rout=100 rclk=100 ibias=1u
+.csparam vppc={vpp}
+
+* ------------------------------------------------------------------
+* supplies and bias
+* ------------------------------------------------------------------
+vdd   vdd   0 {vdd}
+vddz  vddz  0 {vdd}
+vddpd vddpd 0 {vdd}
+ibr   ibr   0 {ibias}
+ibz   ibz   0 {ibias}
+
+* ------------------------------------------------------------------
+* phases, and the integrator reset released at 10 us
+* ------------------------------------------------------------------
+vp1  p1s  0 pulse(0 {vdd} 50n 1n 1n 4.9u 10u)
+vp1b p1bs 0 pulse({vdd} 0 50n 1n 1n 4.9u 10u)
+vp2  p2s  0 pulse(0 {vdd} 5.05u 1n 1n 4.9u 10u)
+vp2b p2bs 0 pulse({vdd} 0 5.05u 1n 1n 4.9u 10u)
+rp1  p1s  p1  {rclk}
+rp1b p1bs p1b {rclk}
+rp2  p2s  p2  {rclk}
+rp2b p2bs p2b {rclk}
+vrs  rrs  0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
+vrsb rrsb 0 pwl(0 0 10u 0 10.001u {vdd})
+
+* ------------------------------------------------------------------
+* ripple rising while p1 is high, vpp differential peak to peak
+* ------------------------------------------------------------------
+voutp outps 0 pulse({vmid-vpp/4} {vmid+vpp/4} 0 4.9995u 4.9995u 1n 10u)
+voutn outns 0 pulse({vmid+vpp/4} {vmid-vpp/4} 0 4.9995u 4.9995u 1n 10u)
+routp outps outp {rout}
+routn outns outn {rout}
+vsip ip 0 {vfirst}
+vsin in 0 {vfirst}
+xdut outp outn ip in p1 p1b p2 p2b rrs rrsb ibr vdd 0 rrl
+
+* ------------------------------------------------------------------
+* same loop with no ripple
+* ------------------------------------------------------------------
+vzo zo 0 {vmid}
+vzip zip 0 {vfirst}
+vzin zin 0 {vfirst}
+xzero zo zo zip zin p1 p1b p2 p2b rrs rrsb ibz vddz 0 rrl
+
+* ------------------------------------------------------------------
+* power-down: reset on, bias open, phases parked low
+* ------------------------------------------------------------------
+xpd 0 0 0 0 0 0 0 0 vddpd 0 pib vddpd 0 rrl
+
+.control
+set num_threads=1
+option reltol=1e-4
+save outp outn ip in xdut.ya xdut.yb xdut.xa xdut.za xdut.s4 xzero.ya xzero.yb vsip#branch vsin#branch vdd#branch vddpd#branch
+tran 2n 110u
+
+* integrator
+let vint  = v(xdut.ya) - v(xdut.yb)
+let vintz = v(xzero.ya) - v(xzero.yb)
+meas tran v0 avg vint from=10u to=20u
+meas tran v1 avg vint from=100u to=110u
+meas tran z0 avg vintz from=10u to=20u
+meas tran z1 avg vintz from=100u to=110u
+let d_vint_mv    = 1000 * (v1 - v0)
+let int_rate     = (v1 - v0) / 90u / vppc
+let zero_drift_mv = 1000 * (z1 - z0)
+print d_vint_mv int_rate zero_drift_mv
+
+* injected current, positive into ip and in from the loop
+meas tran a0 avg i(vsip) from=10u to=20u
+meas tran a1 avg i(vsip) from=100u to=110u
+meas tran b0 avg i(vsin) from=10u to=20u
+meas tran b1 avg i(vsin) from=100u to=110u
+let d_iip_na = 1e9 * (a1 - a0)
+let d_iin_na = 1e9 * (b1 - b0)
+let icom_na  = (d_iin_na - d_iip_na) / 2
+let i_ip0_na = 1e9 * a0
+meas tran v2 avg vint from=20u to=30u
+meas tran a2 avg i(vsip) from=20u to=30u
+meas tran b2 avg i(vsin) from=20u to=30u
+let gm4_us   = 1e6 * ((b2 - b0) - (a2 - a0)) / (v2 - v0)
+let sign_ok  = (d_vint_mv gt 0) * (d_iip_na lt 0) * (d_iin_na gt 0)
+print d_iip_na d_iin_na icom_na i_ip0_na gm4_us sign_ok
+
+* operating levels
+let ycm = (v(xdut.ya) + v(xdut.yb)) / 2
+meas tran ycm_v avg ycm from=100u to=110u
+meas tran x_v avg v(xdut.xa) from=100u to=110u
+meas tran s4_v avg v(xdut.s4) from=100u to=110u
+meas tran z_v avg v(xdut.za) from=100u to=110u
+
+* supply currents
+meas tran ia avg i(vdd) from=100u to=110u
+meas tran ip avg i(vddpd) from=100u to=110u
+let idd_ua = -1e6 * ia
+let ipd_na = -1e9 * ip
+print idd_ua ipd_na
+.endc
+.end

@@ -1,0 +1,30 @@
+* crux-shunt CMRR: wake at 0 V, power down, common mode to 5 V, wake again
+
+.include ../spice/crux_opamp.spice
+.include ../spice/crux_shunt.spice
+.include stimulus.inc
+
+.param vcm_low=0
+.param vcm_high=5
+.param t_release=5u
+.param t_first=120u
+.param t_ramp=125u
+.param t_second=140u
+.param t_stop=255u
+
+Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0 {t_first} 0 {t_first+2n} {vdd} {t_second} {vdd} {t_second+2n} 0)
+Vinp   inps  0     pwl(0 {vcm_low} {t_ramp} {vcm_low} {t_ramp+10u} {vcm_high})
+Vinn   inns  0     pwl(0 {vcm_low} {t_ramp} {vcm_low} {t_ramp+10u} {vcm_high})
+
+.tran 100n {t_stop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize v(outp) v(outn) v(ready)
+let vout = v(outp) - v(outn)
+wrdata cmrr.dat vout v(ready)
+.endc
+
+.end

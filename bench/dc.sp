@@ -1,0 +1,29 @@
+* crux-shunt offset, gain and ripple: wake at 0 mV, then +30 and -30 mV
+
+.include ../spice/crux_opamp.spice
+.include ../spice/crux_shunt.spice
+.include stimulus.inc
+
+.param vcm=2.5
+.param vfs=30m
+.param t_release=5u
+.param t_plus=120u
+.param t_minus=160u
+.param t_stop=200u
+
+Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
+Vinp   inps  0     pwl(0 {vcm} {t_plus} {vcm} {t_plus+200n} {vcm+vfs/2} {t_minus} {vcm+vfs/2} {t_minus+400n} {vcm-vfs/2})
+Vinn   inns  0     pwl(0 {vcm} {t_plus} {vcm} {t_plus+200n} {vcm-vfs/2} {t_minus} {vcm-vfs/2} {t_minus+400n} {vcm+vfs/2})
+
+.tran 100n {t_stop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize v(outp) v(outn) v(ready)
+let vout = v(outp) - v(outn)
+wrdata dc.dat vout v(ready)
+.endc
+
+.end

@@ -1,0 +1,53 @@
+* crux-shunt input noise: unchopped loop in phase 1 plus switch resistance
+
+.include ../spice/crux_opamp.spice
+.include held.inc
+
+.param vcm=2.5
+
+* signal path with the input chopper left out, because the kit gives an on
+* g5v0d10v5 switch negative thermal noise
+Vinp   inps  0     dc {vcm} ac 1
+Vinn   inns  0     {vcm}
+Rinp   inps  cp    10
+Rinn   inns  cn    10
+xcap   cp cn fp fn vgp vgn 0 cap_bridge
+xpr    vgp vgn vref rst rstb ibp vdd 0 pseudo_res
+xamp   vgp vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb en enb ibo vcmr vdd 0 crux_opamp
+Coutp  outp  0     20p
+Coutn  outn  0     20p
+xchfb  outn outp fp fn p1 p1b p2 p2b rst rstb vcmr vdd 0 chop_lv
+
+* held input chopper at the same common mode, 1 uA through each on-switch
+Vswp   swps  0     {vcm}
+Vswn   swns  0     {vcm}
+Rswp   swps  inp   10
+Rswn   swns  inn   10
+xchv   inp inn swcp swcn h1 h2 hr hrb gp1 gp2 gn1 gn2 gr grb 0 chop_hv
+Iswp   swcp  0     1u
+Iswn   swcn  0     1u
+Cswp   swcp  0     4p
+Cswn   swcn  0     4p
+
+.control
+op
+let vgs_on_p1 = v(gp1) - v(inp)
+let vth_on_p1 = @m.xchv.xmp1.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let vgs_on_n1 = v(gn1) - v(inn)
+let vth_on_n1 = @m.xchv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let vgs_off_p2 = v(gp2) - v(inp)
+let vgs_off_n2 = v(gn2) - v(inn)
+let vgs_off_r = v(gr) - v(inn)
+let ron_p = (v(inp) - v(swcp)) / 1u
+let ron_n = (v(inn) - v(swcn)) / 1u
+print vgs_on_p1 vth_on_p1 vgs_on_n1 vth_on_n1 vgs_off_p2 vgs_off_n2 vgs_off_r ron_p ron_n > op.txt
+
+set wr_singlescale
+set wr_vecnames
+noise v(outp,outn) vinp dec 40 1k 1meg
+setplot noise1
+let inoise = inoise_spectrum
+wrdata noise.dat inoise
+.endc
+
+.end

@@ -1,0 +1,34 @@
+* ==========================================================================
+* stimulus.inc : supply, bias, clock and loads of the transient benches
+* ==========================================================================
+
+* supply with ammeter (I(Vidd) is the macro supply current)
+Vsup   vsup  0     {vdd}
+Vidd   vsup  vdd_m 0
+
+* bias mirror, reference branch on its own bench supply
+Vbref  vbref 0     {vdd}
+Iref   bref  0     1u
+XMbr   bref  bref  vbref vbref sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+XMbo   ibd   bref  vsup  vsup  sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+Vib    ibd   ibias 0
+
+* 1.6 MHz clock, 2 ns edges, 200 ohm source
+Vclk   clks  0     pulse(0 {vdd} 0 2n 2n 310.5n 625n)
+Rclk   clks  clk   200
+
+* power-down through 1 kohm
+Rpd    pds   pd    1k
+
+* shunt through 10 ohm per side
+Rinp   inps  inp   10
+Rinn   inns  inn   10
+
+* loads
+Coutp  outp  0     20p
+Coutn  outn  0     20p
+Cready ready 0     20f
+
+xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt
+
+.save v(outp) v(outn) v(ready) v(pd) i(vidd) i(vib) v(xdut.xcore.vgp) v(xdut.xcore.vgn)

@@ -1,0 +1,28 @@
+* crux-shunt typical run: wake at 2.5 V common mode, then a 20 mV step
+
+.include ../spice/crux_opamp.spice
+.include ../spice/crux_shunt.spice
+.include stimulus.inc
+
+.param vcm=2.5
+.param vstep=20m
+.param t_release=5u
+.param t_step=115u
+.param t_stop=165u
+
+Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
+Vinp   inps  0     pwl(0 {vcm} {t_step} {vcm} {t_step+100n} {vcm+vstep/2})
+Vinn   inns  0     pwl(0 {vcm} {t_step} {vcm} {t_step+100n} {vcm-vstep/2})
+
+.tran 100n {t_stop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize v(outp) v(outn) v(ready)
+let vout = v(outp) - v(outn)
+wrdata typ.dat vout v(ready)
+.endc
+
+.end

@@ -1,0 +1,30 @@
+* crux-shunt wake-up: +30 mV held through power-down, release, settle
+
+.include ../spice/crux_opamp.spice
+.include ../spice/crux_shunt.spice
+.include stimulus.inc
+
+.param vcm=2.5
+.param vin=30m
+.param t_release=20u
+.param t_stop=170u
+
+Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
+Vinp   inps  0     {vcm+vin/2}
+Vinn   inns  0     {vcm-vin/2}
+
+.tran 100n {t_stop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize v(outp) v(outn) v(ready) i(vidd) i(vib) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
+let vout = v(outp) - v(outn)
+let vocm = (v(outp) + v(outn)) / 2
+let isup = i(vidd) + i(vib)
+let vgdiff = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
+wrdata wake.dat vout vocm v(ready) isup vgdiff
+.endc
+
+.end

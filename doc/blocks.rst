@@ -1,0 +1,94 @@
+.. ==========================================================================
+.. blocks.rst : leaf cells, their ports and the top-level wiring
+.. ==========================================================================
+
+=====================
+crux-shunt leaf cells
+=====================
+
+1. Top level
+============
+
+``spice/crux_shunt.spice`` joins the leaves as shown below. Subcircuit port order is the order
+given in each table. Net names are lower case inside the macro.
+
+.. code-block:: spice
+
+   xclk  CLK PD ch rst_bias rst_hv rst_rrl ready vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
+   +     h1 h2 hr hrb rst rstb rrst rrstb en enb READY VDD VSS clk_drv
+   xseq  sclk srst ch rst_bias rst_hv rst_rrl ready vddl VSS seq
+   xbias IBIAS en enb vref vcm ibo ibp VDD VSS bias
+   xchv  INP INN cp cn h1 h2 hr hrb gp1 gp2 gn1 gn2 gr grb VSS chop_hv
+   xcap  cp cn fp fn vgp vgn VSS cap_bridge
+   xpr   vgp vgn vref rst rstb ibp VDD VSS pseudo_res
+   xamp  vgp vgn OUTP OUTN p1 p1b p2 p2b rst rstb rrst rrstb en enb ibo vcm VDD VSS crux_opamp
+   xchfb OUTN OUTP fp fn g1 g1b g2 g2b rst rstb vcm VDD VSS chop_lv
+
+2. Chopping phases and polarity
+===============================
+
+The chopping phase ``ch`` from ``seq`` is split by ``clk_drv`` into non-overlapping phases. While
+``p1`` is high the input chopper connects INP to ``cp`` and INN to ``cn``, ``CH_fb`` connects OUTN to
+``fp`` and OUTP to ``fn``, and the opamp gain from vgp - vgn to OUTP - OUTN is positive. While ``p2`` is
+high every chopper is crossed and the opamp gain is negative. The closed-loop gain from INP - INN to
+OUTP - OUTN is then +20 in both phases.
+
+The table below lists the control nets. The logic-driven nets swing on ``vddl``.
+
+========  ==========  =====================================================================
+Net       Domain      Function
+========  ==========  =====================================================================
+vddl      gated       logic supply, switched off by the header in power-down
+p1, p2    vddl        free-running non-overlapping phases (CH_out, RRL demodulator)
+p1b, p2b  vddl        complements of p1 and p2 for transmission gates
+g1, g2    vddl        gated phases, both low while rst_bias is high (CH_fb)
+g1b, g2b  vddl        complements of g1 and g2
+h1, h2    vddl        HV coupled gate drive, same timing as g1 and g2 through matched drivers
+hr, hrb   vddl        HV reset drive and its complement; hr follows rst_hv
+rst       VDD         zero-differential reset, high while rst_bias is high and in power-down
+rstb      VDD         complement of rst
+rrst      VDD         RRL integrator reset, high while rst_rrl is high and in power-down
+rrstb     VDD         complement of rrst
+en, enb   VDD         enable (PD low) and its complement
+========  ==========  =====================================================================
+
+3. Leaves
+=========
+
+Each leaf is an xschem schematic in ``xschem/``. The ports are listed in subcircuit order.
+
+============  ==========================================================================================
+Leaf          Ports
+============  ==========================================================================================
+chop_hv       INP INN cp cn h1 h2 hr hrb gp1 gp2 gn1 gn2 gr grb VSS
+cap_bridge    cp cn fp fn vgp vgn VSS
+pseudo_res    vgp vgn vref rst rstb ibp VDD VSS
+ota_pair      vgp vgn s dp dn
+ota_stage1    set by the opamp, inside ``crux_opamp``
+chop_lv       a b ya yb c1 c1b c2 c2b r rb vr VDD VSS
+ota_stage2    set by the opamp, inside ``crux_opamp``
+ota_out       set by the opamp, inside ``crux_opamp``
+ota_cmfb      set by the opamp, inside ``crux_opamp``
+rrl           outp outn ip in p1 p1b p2 p2b rrst rrstb ibr VDD VSS
+bias          IBIAS en enb vref vcm ibo ibp VDD VSS
+clk_drv       CLK PD ch rst_bias rst_hv rst_rrl ready vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
+              h1 h2 hr hrb rst rstb rrst rrstb en enb READY VDD VSS
+============  ==========================================================================================
+
+``chop_lv`` connects ya to a and yb to b while c1 is high, ya to b and yb to a while c2 is high, and
+both outputs to vr while r is high. Where it has no reset, r is tied to VSS and rb to VDD.
+
+``chop_hv`` brings the HV gate nodes out as ports (gp1 and gp2 in the INP well, gn1, gn2, gr and grb
+in the INN well) only so that the small-signal benches can bias them. They connect to nothing else.
+
+The bias sinks ``ibo`` and ``ibp`` pull 1 uA each out of a diode-connected PMOS in the receiving
+block. ``rrl`` takes its 1 uA sink ``ibr`` from inside ``crux_opamp``, and sources or sinks its
+correction currents at ``ip`` and ``in``, the first-stage output nodes ahead of ``CH_out``.
+
+4. Sequencer
+============
+
+``seq`` is synthesised from ``rtl/seq.sv`` to sky130_fd_sc_hd cells on ``vddl``. Beside the ports of
+the architecture it has ``rst_hv``, which is low during the asynchronous reset and the synchroniser,
+rises once the reset is released, and falls with ``rst_bias``. The HV reset drive therefore first
+sees ``hrb`` high, which sets the reset latch to a known state, before ``hr`` rises.

@@ -1,0 +1,34 @@
+* ==========================================================================
+* crux_shunt.spice : chopper instrumentation amplifier, top level
+* ==========================================================================
+
+.subckt crux_shunt INP INN OUTP OUTN CLK PD READY IBIAS VDD VSS
+xcore INP INN OUTP OUTN CLK PD READY IBIAS VDD VSS
++     sclk srst ch rst_bias rst_hv rst_rrl ready vddl crux_core
+xseq  sclk srst ch rst_bias rst_hv rst_rrl ready vddl VSS seq
+.ends crux_shunt
+
+* --------------------------------------------------------------------------
+* Everything but the sequencer
+* --------------------------------------------------------------------------
+
+.subckt crux_core INP INN OUTP OUTN CLK PD READY IBIAS VDD VSS
++     sclk srst ch rst_bias rst_hv rst_rrl ready vddl
+
+* clock drivers and isolation
+xclk  CLK PD ch rst_bias rst_hv rst_rrl ready vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
++     h1 h2 hr hrb rst rstb rrst rrstb en enb READY VDD VSS clk_drv
+
+* references
+xbias IBIAS en enb vref vcm ibo ibp VDD VSS bias
+
+* input chopper and bridge
+xchv  INP INN cp cn h1 h2 hr hrb gp1 gp2 gn1 gn2 gr grb VSS chop_hv
+xcap  cp cn fp fn vgp vgn VSS cap_bridge
+xpr   vgp vgn vref rst rstb ibp VDD VSS pseudo_res
+
+* opamp and feedback chopper
+xamp  vgp vgn OUTP OUTN p1 p1b p2 p2b rst rstb rrst rrstb en enb ibo vcm VDD VSS crux_opamp
+xchfb OUTN OUTP fp fn g1 g1b g2 g2b rst rstb vcm VDD VSS chop_lv
+
+.ends crux_core

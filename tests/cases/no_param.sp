@@ -1,0 +1,3 @@
+* deck without parameters
+V1 a 0 1
+.end
