@@ -1,9 +1,38 @@
 * crux-shunt loop gains with the choppers held in phase 1
 
 .include ../spice/crux_opamp.spice
-.include held.inc
 
 .param vcm=2.5
+.param vgate={0.85*vdd}
+
+* --------------------------------------------------------------------------
+* Held amplifier with its three loops brought out
+* --------------------------------------------------------------------------
+
+* The chopper gates get no DC drive through their coupling capacitors, so
+* each one is biased from a bench source through 1 Gohm. The RRL integrator
+* is held in reset, because its demodulator would otherwise act as ordinary
+* feedback and add phase lead that the chopped loop does not have.
+.subckt held_loop outp outn fbp fbn cmod cmol cm1d cm1l vdd
+
+* bias mirror, reference on its own bench supply
+Vbref  vbref 0     {vdd}
+Iref   bref  0     1u
+XMbr   bref  bref  vbref vbref sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+XMbo   ibias bref  vdd   vdd   sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+xbias  ibias en enb vref vcmr ibo ibp vdd 0 bias
+
+* logic levels
+Ven    en    0     {vdd}
+Venb   enb   0     0
+Vp1    p1    0     {vdd}
+Vp1b   p1b   0     0
+Vp2    p2    0     0
+Vp2b   p2b   0     {vdd}
+Vrst   rst   0     0
+Vrstb  rstb  0     {vdd}
+Vrrst  rrst  0     {vdd}
+Vrrstb rrstb 0     0
 
 * shunt at the common mode through 10 ohm per side
 Vinp   inps  0     {vcm}
@@ -11,37 +40,34 @@ Vinn   inns  0     {vcm}
 Rinp   inps  inp   10
 Rinn   inns  inn   10
 
+* input chopper held in phase 1
+Vh1    h1    0     0
+Vh2    h2    0     0
+Vhr    hr    0     0
+Vhrb   hrb   0     0
+Rgp1   gp1   bgp1  1G
+Rgp2   gp2   bgp2  1G
+Rgn1   gn1   bgn1  1G
+Rgn2   gn2   bgn2  1G
+Rgr    gr    bgr   1G
+Rgrb   grb   bgrb  1G
+Vgp1   bgp1  0     {vcm+vgate}
+Vgp2   bgp2  0     {vcm}
+Vgn1   bgn1  0     {vcm+vgate}
+Vgn2   bgn2  0     {vcm}
+Vgr    bgr   0     {vcm}
+Vgrb   bgrb  0     {vcm+vgate}
 xchv   inp inn cp cn h1 h2 hr hrb gp1 gp2 gn1 gn2 gr grb 0 chop_hv
+
+* bridge, bias network, opamp and feedback chopper
 xcap   cp cn fp fn vgp vgn 0 cap_bridge
 xpr    vgp vgn vref rst rstb ibp vdd 0 pseudo_res
 xamp   vgp vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb en enb ibo vcmr vdd 0
 +      cmod cmol cm1d cm1l crux_opamp_open
 Coutp  outp  0     20p
 Coutn  outn  0     20p
-
-* differential loop opened between the outputs and CH_fb
-Lbp    outp  fbp   1G
-Lbn    outn  fbn   1G
-Cip    fbp   injp  1
-Cin    fbn   injn  1
-Vip    injp  0     dc 0 ac 0.5
-Vin    injn  0     dc 0 ac 0.5 180
 xchfb  fbn fbp fp fn p1 p1b p2 p2b rst rstb vcmr vdd 0 chop_lv
-
-* output and first-stage CM loops, opened at the control nets
-Lcmo   cmod  cmol  1G
-Ccmo   cmol  injc  1e-21
-Vcmo   injc  0     dc 0 ac 1
-Lcm1   cm1d  cm1l  1G
-Ccm1   cm1l  inj1  1e-21
-Vcm1   inj1  0     dc 0 ac 1
-
-* Each run opens one loop. A closed break has its inductor shorted and its
-* injection capacitor made negligible.
-Rbp    outp  fbp   1m
-Rbn    outn  fbn   1m
-Rcmo   cmod  cmol  1m
-Rcm1   cm1d  cm1l  1m
+.ends held_loop
 
 * crux_opamp with its two CM control nets brought out; keep the instances
 * in step with spice/crux_opamp.spice
@@ -56,49 +82,56 @@ xcmfb  outp outn vcm cmod nb en VDD VSS ota_cmfb
 xrrl   outp outn d1n d1p p1 p1b p2 p2b rrst rrstb ibr VDD VSS rrl
 .ends crux_opamp_open
 
+* --------------------------------------------------------------------------
+* Loop probes
+* --------------------------------------------------------------------------
+
+* Each loop is probed by a series voltage source at a net whose load is a
+* capacitor or a gate, far above the driving impedance, so one injection
+* gives the loop gain. A run drives one source and leaves the others at 0.
+Vsup   vdd   0     {vdd}
+xamp   aop aon afp afn acmod acmol acm1d acm1l vdd held_loop
+Vxp    afp   aop   dc 0 ac 0.5
+Vxn    afn   aon   dc 0 ac 0.5 180
+Vxc    acmol acmod dc 0 ac 0
+Vx1    acm1l acm1d dc 0 ac 0
+
 .control
 op
-let vgs_on_p1 = v(gp1) - v(inp)
-let vth_on_p1 = @m.xchv.xmp1.msky130_fd_pr__nfet_g5v0d10v5[vth]
-let vgs_on_n1 = v(gn1) - v(inn)
-let vth_on_n1 = @m.xchv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
-let vgs_off_p2 = v(gp2) - v(inp)
-let vgs_off_n2 = v(gn2) - v(inn)
-let vgs_off_r = v(gr) - v(inn)
+let vgs_on_p1 = v(xamp.gp1) - v(xamp.inp)
+let vth_on_p1 = @m.xamp.xchv.xmp1.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let vgs_on_n1 = v(xamp.gn1) - v(xamp.inn)
+let vth_on_n1 = @m.xamp.xchv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let vgs_off_p2 = v(xamp.gp2) - v(xamp.inp)
+let vgs_off_n2 = v(xamp.gn2) - v(xamp.inn)
+let vgs_off_r = v(xamp.gr) - v(xamp.inn)
 print vgs_on_p1 vth_on_p1 vgs_on_n1 vth_on_n1 vgs_off_p2 vgs_off_n2 vgs_off_r > op.txt
 
 set wr_singlescale
 set wr_vecnames
 
 * differential loop
-alter rbp = 1e15
-alter rbn = 1e15
 ac dec 20 10 100meg
-let t = -(v(outp) - v(outn)) / (v(fbp) - v(fbn))
+let t = -(v(aop) - v(aon)) / (v(afp) - v(afn))
 let tre = real(t)
 let tim = imag(t)
 wrdata loop_diff.dat tre tim
-alter rbp = 1m
-alter rbn = 1m
-alter cip = 1e-21
-alter cin = 1e-21
 
 * output CM loop
-alter rcmo = 1e15
-alter ccmo = 1
+alter vxp acmag = 0
+alter vxn acmag = 0
+alter vxc acmag = 1
 ac dec 20 10 100meg
-let t = -v(cmod) / v(cmol)
+let t = -v(acmod) / v(acmol)
 let tre = real(t)
 let tim = imag(t)
 wrdata loop_cm.dat tre tim
-alter rcmo = 1m
-alter ccmo = 1e-21
 
 * first-stage CM loop
-alter rcm1 = 1e15
-alter ccm1 = 1
+alter vxc acmag = 0
+alter vx1 acmag = 1
 ac dec 20 10 100meg
-let t = -v(cm1d) / v(cm1l)
+let t = -v(acm1d) / v(acm1l)
 let tre = real(t)
 let tim = imag(t)
 wrdata loop_cm1.dat tre tim

@@ -18,16 +18,16 @@ Coutp  outp  0     20p
 Coutn  outn  0     20p
 xchfb  outn outp fp fn p1 p1b p2 p2b rst rstb vcmr vdd 0 chop_lv
 
-* held input chopper at the same common mode, 1 uA through each on-switch
+* held input chopper at the same common mode, about 1 uA through each
+* on-switch from a node 0.1 V below
 Vswp   swps  0     {vcm}
 Vswn   swns  0     {vcm}
 Rswp   swps  inp   10
 Rswn   swns  inn   10
 xchv   inp inn swcp swcn h1 h2 hr hrb gp1 gp2 gn1 gn2 gr grb 0 chop_hv
-Iswp   swcp  0     1u
-Iswn   swcn  0     1u
-Cswp   swcp  0     4p
-Cswn   swcn  0     4p
+Vlow   swlo  0     {vcm-0.1}
+Rlp    swcp  swlo  100k
+Rln    swcn  swlo  100k
 
 .control
 op
@@ -38,8 +38,8 @@ let vth_on_n1 = @m.xchv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
 let vgs_off_p2 = v(gp2) - v(inp)
 let vgs_off_n2 = v(gn2) - v(inn)
 let vgs_off_r = v(gr) - v(inn)
-let ron_p = (v(inp) - v(swcp)) / 1u
-let ron_n = (v(inn) - v(swcn)) / 1u
+let ron_p = (v(inp) - v(swcp)) / ((v(swcp) - v(swlo)) / 100k)
+let ron_n = (v(inn) - v(swcn)) / ((v(swcn) - v(swlo)) / 100k)
 print vgs_on_p1 vth_on_p1 vgs_on_n1 vth_on_n1 vgs_off_p2 vgs_off_n2 vgs_off_r ron_p ron_n > op.txt
 
 set wr_singlescale

@@ -49,7 +49,8 @@ finding with no covering run says so.
    * - R4
      - 6 uA per side gives at most 144 uS at 100 C, so the offset allocation summed to about 70 uV.
      - likely miss
-     - 16 uA tail, Gm1 >= 170 uS at every corner, offset budget re-split.
+     - 16 uA tail in the plan. The first circuit gave only 125 uS at ff_hot, so the tail is 24 uA
+       (12 uA per side) and Gm1 is 187 uS there (``doc/design_notes.rst``, note 1).
      - ``bench/blocks/gm1_tb.sp`` at ss_cold and ff_hot; ``dc`` offset at ff_hot.
    * - R5
      - Always-on logic and minimum-length PMOS leak past the power-down budget at ff_hot.

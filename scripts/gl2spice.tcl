@@ -2,11 +2,8 @@
 # ==========================================================================
 # gl2spice.tcl : gate-level Verilog to a self-contained SPICE subcircuit
 # ==========================================================================
-#
+
 # usage: tclsh scripts/gl2spice.tcl ?-lib CELLS.spice? IN.v OUT.spice
-#
-# The default cell library is the sky130_fd_sc_hd SPICE file of the PDK.
-# VPWR and VPB go to vddl, VGND and VNB to vss.
 
 namespace eval gl2spice {
     variable power_map {VPWR vddl VPB vddl VGND vss VNB vss}

@@ -8,10 +8,14 @@ set run [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [lindex $arg
 
 measure::figure switch_margin_mv [expr {1e3 * [measure::switch_margin [measure::read_values [file join $run op.txt]]]}]
 
-foreach {loop file} {pm_deg loop_diff.dat pm_cm_deg loop_cm.dat pm_cmfb1_deg loop_cm1.dat} {
+foreach {loop frequency file} {
+    pm_deg       f_khz       loop_diff.dat
+    pm_cm_deg    f_cm_khz    loop_cm.dat
+    pm_cmfb1_deg f_cmfb1_khz loop_cm1.dat
+} {
     set table [measure::read_table [file join $run $file]]
     lassign [measure::phase_margin [measure::column $table frequency] \
         [measure::column $table tre] [measure::column $table tim]] margin crossover
     measure::figure $loop $margin
-    measure::figure [string map {pm_ f_ _deg _khz} $loop] [expr {$crossover / 1e3}]
+    measure::figure $frequency [expr {$crossover / 1e3}]
 }

@@ -74,13 +74,13 @@ C {devices/lab_pin.sym} 270 -220 0 1 {name=l34 lab=VSS}
 T {5 uA quiescent per output, L = 0.5 holds VDD in power-down} -40 -170 0 0 0.2 0.2 {}
 
 T {Miller capacitors} 500 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -300 0 0 {name=CM1P W=30 L=30 MF=9 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -300 0 0 {name=CM1P W=30 L=30 MF=14 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -330 0 1 {name=l35 lab=m1p}
 C {devices/lab_pin.sym} 500 -270 0 1 {name=l36 lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -300 0 0 {name=CM1N W=30 L=30 MF=9 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 -300 0 0 {name=CM1N W=30 L=30 MF=14 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 650 -330 0 1 {name=l37 lab=m1n}
 C {devices/lab_pin.sym} 650 -270 0 1 {name=l38 lab=outn}
-T {Cm1 16 pF, beta Gm1/Cm1 sets the 55 kHz crossover} 460 -240 0 0 0.2 0.2 {}
+T {Cm1 25 pF for Gm1 near 200 uS, beta Gm1/Cm1 sets the 55 kHz crossover} 460 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CM2P W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -330 0 1 {name=l39 lab=lp}
 C {devices/lab_pin.sym} 800 -270 0 1 {name=l40 lab=outp}

@@ -12,15 +12,15 @@ C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=vgn}
 C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=s}
 C {devices/opin.sym} -400 -80 0 0 {name=p4 lab=dp}
 C {devices/opin.sym} -400 -40 0 0 {name=p5 lab=dn}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP W=160 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP W=240 L=0.5 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=s}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=vgp}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=dp}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=s}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MN W=160 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MN W=240 L=0.5 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=l5 lab=s}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l6 lab=vgn}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l7 lab=dn}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l8 lab=s}
-T {8 uA per side, 10 um fingers as in the Vref replica} -40 -20 0 0 0.2 0.2 {}
+T {12 uA per side for Gm1 >= 170 uS, 0.5 uA per 10 um finger as in the Vref replica} -40 -20 0 0 0.2 0.2 {}
 T {body at the common source} -40 0 0 0 0.2 0.2 {}

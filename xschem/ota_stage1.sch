@@ -28,18 +28,18 @@ C {devices/lab_pin.sym} -20 -460 0 0 {name=l2 lab=pb}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l3 lab=pb}
 C {devices/lab_pin.sym} 20 -460 0 1 {name=l4 lab=VDD}
 T {diode for the 1 uA ibo sink} -40 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 -460 0 0 {name=MT W=4 L=1 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -460 0 0 {name=MT W=4 L=1 nf=1 mult=18 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -490 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 230 -460 0 0 {name=l6 lab=pb}
 C {devices/lab_pin.sym} 270 -430 0 1 {name=l7 lab=s}
 C {devices/lab_pin.sym} 270 -460 0 1 {name=l8 lab=VDD}
-T {fixed tail 12 uA} 210 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -460 0 0 {name=MC W=4 L=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fixed tail 18 uA} 210 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -460 0 0 {name=MC W=4 L=1 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -490 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 480 -460 0 0 {name=l10 lab=cm1}
 C {devices/lab_pin.sym} 520 -430 0 1 {name=l11 lab=s}
 C {devices/lab_pin.sym} 520 -460 0 1 {name=l12 lab=VDD}
-T {CMFB tail 4 uA, 8x the cm1 diode} 460 -410 0 0 0.2 0.2 {}
+T {CMFB tail 6 uA, 12x the cm1 diode} 460 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 750 -460 0 0 {name=MR W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 770 -490 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 730 -460 0 0 {name=l14 lab=pb}
@@ -53,17 +53,17 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l17 lab=nb}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l18 lab=nb}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -200 0 0 {name=MLP W=2 L=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -200 0 0 {name=MLP W=2 L=4 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -230 0 1 {name=l21 lab=qp}
 C {devices/lab_pin.sym} 230 -200 0 0 {name=l22 lab=nb}
 C {devices/lab_pin.sym} 270 -170 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 270 -200 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MLN W=2 L=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MLN W=2 L=4 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -230 0 1 {name=l25 lab=qn}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l26 lab=nb}
 C {devices/lab_pin.sym} 520 -170 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 520 -200 0 1 {name=l28 lab=VSS}
-T {loads 8 uA, long L for a low gm} 210 -150 0 0 0.2 0.2 {}
+T {loads 12 uA, long L for a low gm} 210 -150 0 0 0.2 0.2 {}
 T {mirror diode, 1 uA} -40 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 -200 0 0 {name=MI W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 770 -230 0 1 {name=l29 lab=ibr}
@@ -94,12 +94,12 @@ C {devices/lab_pin.sym} 800 70 0 1 {name=l44 lab=VSS}
 T {wire estimate, stage-1 outputs to CH_out and RRL} 660 90 0 0 0.2 0.2 {}
 
 T {cascodes} 1000 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -460 0 0 {name=MQP W=4 L=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -460 0 0 {name=MQP W=4 L=0.5 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -490 0 1 {name=l45 lab=d1p}
 C {devices/lab_pin.sym} 980 -460 0 0 {name=l46 lab=vnl}
 C {devices/lab_pin.sym} 1020 -430 0 1 {name=l47 lab=qp}
 C {devices/lab_pin.sym} 1020 -460 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 -460 0 0 {name=MQN W=4 L=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -460 0 0 {name=MQN W=4 L=0.5 nf=1 mult=24 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -490 0 1 {name=l49 lab=d1n}
 C {devices/lab_pin.sym} 1230 -460 0 0 {name=l50 lab=vnl}
 C {devices/lab_pin.sym} 1270 -430 0 1 {name=l51 lab=qn}
@@ -126,17 +126,17 @@ C {devices/lab_pin.sym} 480 40 0 0 {name=l66 lab=enb}
 C {devices/lab_pin.sym} 520 70 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 520 40 0 1 {name=l68 lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -460 0 0 {name=MKP W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -460 0 0 {name=MKP W=60 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -490 0 1 {name=l69 lab=dp}
 C {devices/lab_pin.sym} 1480 -460 0 0 {name=l70 lab=vcp}
 C {devices/lab_pin.sym} 1520 -430 0 1 {name=l71 lab=d1p}
 C {devices/lab_pin.sym} 1520 -460 0 1 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 -460 0 0 {name=MKN W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 -460 0 0 {name=MKN W=60 L=0.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1770 -490 0 1 {name=l73 lab=dn}
 C {devices/lab_pin.sym} 1730 -460 0 0 {name=l74 lab=vcp}
 C {devices/lab_pin.sym} 1770 -430 0 1 {name=l75 lab=d1n}
 C {devices/lab_pin.sym} 1770 -460 0 1 {name=l76 lab=VDD}
-T {cascodes: NMOS 16 x 0.5 uA, PMOS at 4x the pair density} 1460 -430 0 0 0.2 0.2 {}
+T {cascodes: NMOS 24 x 0.5 uA, PMOS at 4x the pair density} 1460 -430 0 0 0.2 0.2 {}
 T {Stage-2 offset divided by the stage-1 gain appears as input offset,} 1460 -410 0 0 0.2 0.2 {}
 T {and the pair's own ro at L = 0.5 alone would hold that gain near 140.} 1460 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MKD W=0.5 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

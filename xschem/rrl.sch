@@ -4,176 +4,254 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -500 0 0 {name=p1 lab=outp}
-C {iopin.sym} -600 -470 0 0 {name=p2 lab=outn}
-C {iopin.sym} -600 -440 0 0 {name=p3 lab=ip}
-C {iopin.sym} -600 -410 0 0 {name=p4 lab=in}
-C {ipin.sym} -600 -380 0 0 {name=p5 lab=p1}
-C {ipin.sym} -600 -350 0 0 {name=p6 lab=p1b}
-C {ipin.sym} -600 -320 0 0 {name=p7 lab=p2}
-C {ipin.sym} -600 -290 0 0 {name=p8 lab=p2b}
-C {ipin.sym} -600 -260 0 0 {name=p9 lab=rrst}
-C {ipin.sym} -600 -230 0 0 {name=p10 lab=rrstb}
-C {iopin.sym} -600 -200 0 0 {name=p11 lab=ibr}
-C {iopin.sym} -600 -170 0 0 {name=p12 lab=VDD}
-C {iopin.sym} -600 -140 0 0 {name=p13 lab=VSS}
-T {bias} 0 -720 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -600 0 0 {name=MPD W=8 L=2 model=pfet_01v8_hvt nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 20 -570 0 1 {name=l14 sig_type=std_logic lab=ibr}
-C {lab_pin.sym} -20 -600 0 0 {name=l15 sig_type=std_logic lab=ibr}
-C {lab_pin.sym} 20 -630 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -600 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 150 -600 0 0 {name=MPB1 W=2 L=2 model=pfet_01v8_hvt nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 170 -570 0 1 {name=l18 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 130 -600 0 0 {name=l19 sig_type=std_logic lab=ibr}
-C {lab_pin.sym} 170 -630 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 170 -600 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 150 -420 0 0 {name=MND1 W=2 L=2 model=nfet_01v8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 170 -450 0 1 {name=l22 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 130 -420 0 0 {name=l23 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 170 -390 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 170 -420 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -600 0 0 {name=MPB2 W=2 L=2 model=pfet_01v8_hvt nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 320 -570 0 1 {name=l26 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 280 -600 0 0 {name=l27 sig_type=std_logic lab=ibr}
-C {lab_pin.sym} 320 -630 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 -600 0 1 {name=l29 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -420 0 0 {name=MND2 W=0.42 L=16 model=nfet_01v8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 320 -450 0 1 {name=l30 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 280 -420 0 0 {name=l31 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 320 -390 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 -420 0 1 {name=l33 sig_type=std_logic lab=VSS}
-T {sense capacitors} 500 -720 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -600 0 0 {name=CSP1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 -630 0 1 {name=l34 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 500 -570 0 1 {name=l35 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -600 0 0 {name=CSP2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 580 -630 0 1 {name=l36 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 580 -570 0 1 {name=l37 sig_type=std_logic lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -600 0 0 {name=CSN1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 660 -630 0 1 {name=l38 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 660 -570 0 1 {name=l39 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -600 0 0 {name=CSN2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 -630 0 1 {name=l40 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 740 -570 0 1 {name=l41 sig_type=std_logic lab=outn}
-T {current buffer} 0 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -180 0 0 {name=MPT1 W=4 L=2 model=pfet_01v8_hvt nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 20 -150 0 1 {name=l42 sig_type=std_logic lab=za}
-C {lab_pin.sym} -20 -180 0 0 {name=l43 sig_type=std_logic lab=vcfp}
-C {lab_pin.sym} 20 -210 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -180 0 1 {name=l45 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MC1 W=4 L=1 model=nfet_01v8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 20 -50 0 1 {name=l46 sig_type=std_logic lab=za}
-C {lab_pin.sym} -20 -20 0 0 {name=l47 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 20 10 0 1 {name=l48 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 20 -20 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MSK1 W=4 L=2 model=nfet_01v8 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 20 110 0 1 {name=l50 sig_type=std_logic lab=xa}
-C {lab_pin.sym} -20 140 0 0 {name=l51 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 20 170 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 140 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -180 0 0 {name=MPT2 W=4 L=2 model=pfet_01v8_hvt nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 220 -150 0 1 {name=l54 sig_type=std_logic lab=zb}
-C {lab_pin.sym} 180 -180 0 0 {name=l55 sig_type=std_logic lab=vcfp}
-C {lab_pin.sym} 220 -210 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 -180 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -20 0 0 {name=MC2 W=4 L=1 model=nfet_01v8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 220 -50 0 1 {name=l58 sig_type=std_logic lab=zb}
-C {lab_pin.sym} 180 -20 0 0 {name=l59 sig_type=std_logic lab=vbc}
-C {lab_pin.sym} 220 10 0 1 {name=l60 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 220 -20 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 0 {name=MSK2 W=4 L=2 model=nfet_01v8 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 220 110 0 1 {name=l62 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 180 140 0 0 {name=l63 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 220 170 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 140 0 1 {name=l65 sig_type=std_logic lab=VSS}
-T {demodulator} 500 -300 0 0 0.4 0.4 {}
-C {xschem/chop_lv.sym} 600 -150 0 0 {name=xdem}
-C {lab_pin.sym} 460 -210 0 0 {name=l66 sig_type=std_logic lab=za}
-C {lab_pin.sym} 460 -190 0 0 {name=l67 sig_type=std_logic lab=zb}
-C {lab_pin.sym} 460 -170 0 0 {name=l68 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 460 -150 0 0 {name=l69 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 460 -130 0 0 {name=l70 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 460 -110 0 0 {name=l71 sig_type=std_logic lab=p1b}
-C {lab_pin.sym} 460 -90 0 0 {name=l72 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 740 -210 0 1 {name=l73 sig_type=std_logic lab=p2b}
-C {lab_pin.sym} 740 -190 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 -170 0 1 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 740 -150 0 1 {name=l76 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 740 -130 0 1 {name=l77 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 740 -110 0 1 {name=l78 sig_type=std_logic lab=VSS}
-T {integrator and reset} 900 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -180 0 0 {name=CI1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 -210 0 1 {name=l79 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 900 -150 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -180 0 0 {name=CI2 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 980 -210 0 1 {name=l81 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 980 -150 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -180 0 0 {name=CI3 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1060 -210 0 1 {name=l83 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1060 -150 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -180 0 0 {name=CI4 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1140 -210 0 1 {name=l85 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1140 -150 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MRS W=1 L=0.5 model=nfet_01v8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l87 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 880 0 0 0 {name=l88 sig_type=std_logic lab=rrst}
-C {lab_pin.sym} 920 30 0 1 {name=l89 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 920 0 0 1 {name=l90 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 0 0 0 {name=MRSB W=1 L=0.5 model=pfet_01v8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1070 30 0 1 {name=l91 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 1030 0 0 0 {name=l92 sig_type=std_logic lab=rrstb}
-C {lab_pin.sym} 1070 -30 0 1 {name=l93 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 1070 0 0 1 {name=l94 sig_type=std_logic lab=VDD}
-T {common-mode feedback} 0 280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 450 380 0 0 {name=MCFD W=2 L=2 model=pfet_01v8_hvt nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 470 410 0 1 {name=l95 sig_type=std_logic lab=vcfp}
-C {lab_pin.sym} 430 380 0 0 {name=l96 sig_type=std_logic lab=vcfp}
-C {lab_pin.sym} 470 350 0 1 {name=l97 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 470 380 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 150 540 0 0 {name=MCF1 W=2 L=1 model=nfet_01v8_lvt nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 170 510 0 1 {name=l99 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 130 540 0 0 {name=l100 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 170 570 0 1 {name=l101 sig_type=std_logic lab=scf}
-C {lab_pin.sym} 170 540 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 540 0 0 {name=MCF2 W=2 L=1 model=nfet_01v8_lvt nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 320 510 0 1 {name=l103 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 540 0 0 {name=l104 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 320 570 0 1 {name=l105 sig_type=std_logic lab=scf}
-C {lab_pin.sym} 320 540 0 1 {name=l106 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 540 0 0 {name=MCF3 W=4 L=1 model=nfet_01v8_lvt nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 470 510 0 1 {name=l107 sig_type=std_logic lab=vcfp}
-C {lab_pin.sym} 430 540 0 0 {name=l108 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 470 570 0 1 {name=l109 sig_type=std_logic lab=scf}
-C {lab_pin.sym} 470 540 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MNCT W=4 L=2 model=nfet_01v8 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 320 670 0 1 {name=l111 sig_type=std_logic lab=scf}
-C {lab_pin.sym} 280 700 0 0 {name=l112 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 320 730 0 1 {name=l113 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 700 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {Gm4} 700 280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 380 0 0 {name=MCMA W=3 L=2 model=pfet_01v8_hvt nf=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 720 410 0 1 {name=l115 sig_type=std_logic lab=ip}
-C {lab_pin.sym} 680 380 0 0 {name=l116 sig_type=std_logic lab=ibr}
-C {lab_pin.sym} 720 350 0 1 {name=l117 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 720 380 0 1 {name=l118 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 380 0 0 {name=MCMB W=3 L=2 model=pfet_01v8_hvt nf=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 920 410 0 1 {name=l119 sig_type=std_logic lab=in}
-C {lab_pin.sym} 880 380 0 0 {name=l120 sig_type=std_logic lab=ibr}
-C {lab_pin.sym} 920 350 0 1 {name=l121 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 380 0 1 {name=l122 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 540 0 0 {name=M4A W=8 L=1 model=nfet_01v8_lvt nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 720 510 0 1 {name=l123 sig_type=std_logic lab=ip}
-C {lab_pin.sym} 680 540 0 0 {name=l124 sig_type=std_logic lab=ya}
-C {lab_pin.sym} 720 570 0 1 {name=l125 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 720 540 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 540 0 0 {name=M4B W=8 L=1 model=nfet_01v8_lvt nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 920 510 0 1 {name=l127 sig_type=std_logic lab=in}
-C {lab_pin.sym} 880 540 0 0 {name=l128 sig_type=std_logic lab=yb}
-C {lab_pin.sym} 920 570 0 1 {name=l129 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 920 540 0 1 {name=l130 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=MN4T W=6 L=2 model=nfet_01v8 nf=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 820 670 0 1 {name=l131 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 780 700 0 0 {name=l132 sig_type=std_logic lab=vcmr}
-C {lab_pin.sym} 820 730 0 1 {name=l133 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 700 0 1 {name=l134 sig_type=std_logic lab=VSS}
+T {==================================================
+rrl.sch : ripple-reduction loop, sense caps to Gm4
+==================================================} -600 -800 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -600 -500 0 0 {name=p1 lab=outp}
+C {devices/iopin.sym} -600 -470 0 0 {name=p2 lab=outn}
+C {devices/iopin.sym} -600 -440 0 0 {name=p3 lab=ip}
+C {devices/iopin.sym} -600 -410 0 0 {name=p4 lab=in}
+C {devices/ipin.sym} -600 -380 0 0 {name=p5 lab=p1}
+C {devices/ipin.sym} -600 -350 0 0 {name=p6 lab=p1b}
+C {devices/ipin.sym} -600 -320 0 0 {name=p7 lab=p2}
+C {devices/ipin.sym} -600 -290 0 0 {name=p8 lab=p2b}
+C {devices/ipin.sym} -600 -260 0 0 {name=p9 lab=rrst}
+C {devices/ipin.sym} -600 -230 0 0 {name=p10 lab=rrstb}
+C {devices/iopin.sym} -600 -200 0 0 {name=p11 lab=ibr}
+C {devices/iopin.sym} -600 -170 0 0 {name=p12 lab=VDD}
+C {devices/iopin.sym} -600 -140 0 0 {name=p13 lab=VSS}
+
+T {bias} 0 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -600 0 0 {name=MPD W=8 L=2 nf=8 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -630 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 lab=ibr}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l3 lab=ibr}
+C {devices/lab_pin.sym} 20 -600 0 1 {name=l4 lab=VDD}
+T {diode for the 1 uA ibr sink} -40 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -600 0 0 {name=MPB1 W=2 L=2 nf=2 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -630 0 1 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 180 -600 0 0 {name=l6 lab=ibr}
+C {devices/lab_pin.sym} 220 -570 0 1 {name=l7 lab=vcmr}
+C {devices/lab_pin.sym} 220 -600 0 1 {name=l8 lab=VDD}
+T {0.25 uA to vcmr} 160 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -460 0 0 {name=MND1 W=2 L=2 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -490 0 1 {name=l9 lab=vcmr}
+C {devices/lab_pin.sym} 180 -460 0 0 {name=l10 lab=vcmr}
+C {devices/lab_pin.sym} 220 -430 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 220 -460 0 1 {name=l12 lab=VSS}
+T {vcmr diode, reference of every NMOS sink} 160 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -600 0 0 {name=MPB2 W=2 L=2 nf=2 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -630 0 1 {name=l13 lab=VDD}
+C {devices/lab_pin.sym} 380 -600 0 0 {name=l14 lab=ibr}
+C {devices/lab_pin.sym} 420 -570 0 1 {name=l15 lab=vbc}
+C {devices/lab_pin.sym} 420 -600 0 1 {name=l16 lab=VDD}
+T {0.25 uA to vbc} 360 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -460 0 0 {name=MND2 W=0.42 L=16 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -490 0 1 {name=l17 lab=vbc}
+C {devices/lab_pin.sym} 380 -460 0 0 {name=l18 lab=vbc}
+C {devices/lab_pin.sym} 420 -430 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 420 -460 0 1 {name=l20 lab=VSS}
+T {L 16 puts vbc 0.27 V above vcmr, xa sits near 0.24 V} 360 -400 0 0 0.2 0.2 {}
+
+T {sense capacitors} 700 -720 0 0 0.3 0.3 {}
+T {Cs 0.82 pF per side} 700 -690 0 0 0.2 0.2 {}
+T {Bottom plates on the outputs.} 700 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -600 0 0 {name=CSP1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -630 0 1 {name=l21 lab=xa}
+C {devices/lab_pin.sym} 700 -570 0 1 {name=l22 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -600 0 0 {name=CSP2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -630 0 1 {name=l23 lab=xa}
+C {devices/lab_pin.sym} 780 -570 0 1 {name=l24 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 860 -600 0 0 {name=CSP3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 860 -630 0 1 {name=l25 lab=xa}
+C {devices/lab_pin.sym} 860 -570 0 1 {name=l26 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -600 0 0 {name=CSP4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 940 -630 0 1 {name=l27 lab=xa}
+C {devices/lab_pin.sym} 940 -570 0 1 {name=l28 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -600 0 0 {name=CSN1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -630 0 1 {name=l29 lab=xb}
+C {devices/lab_pin.sym} 1020 -570 0 1 {name=l30 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -600 0 0 {name=CSN2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -630 0 1 {name=l31 lab=xb}
+C {devices/lab_pin.sym} 1100 -570 0 1 {name=l32 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -600 0 0 {name=CSN3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -630 0 1 {name=l33 lab=xb}
+C {devices/lab_pin.sym} 1180 -570 0 1 {name=l34 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 -600 0 0 {name=CSN4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -630 0 1 {name=l35 lab=xb}
+C {devices/lab_pin.sym} 1260 -570 0 1 {name=l36 lab=outn}
+
+T {current buffer} 0 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -260 0 0 {name=MPT1 W=4 L=2 nf=4 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -290 0 1 {name=l37 lab=VDD}
+C {devices/lab_pin.sym} -20 -260 0 0 {name=l38 lab=vcfp}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l39 lab=wa}
+C {devices/lab_pin.sym} 20 -260 0 1 {name=l40 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -160 0 0 {name=MPC1 W=4 L=2 nf=4 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -190 0 1 {name=l41 lab=ua}
+C {devices/lab_pin.sym} -20 -160 0 0 {name=l42 lab=VSS}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l43 lab=ya}
+C {devices/lab_pin.sym} 20 -160 0 1 {name=l44 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MC1 W=8 L=4 nf=2 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -90 0 1 {name=l45 lab=ya}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=l46 lab=vbc}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l47 lab=sa}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=l48 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MSK1 W=4 L=2 nf=2 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 10 0 1 {name=l49 lab=xa}
+C {devices/lab_pin.sym} -20 40 0 0 {name=l50 lab=vcmr}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 20 40 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -260 0 0 {name=MPT2 W=4 L=2 nf=4 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -290 0 1 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 280 -260 0 0 {name=l54 lab=vcfp}
+C {devices/lab_pin.sym} 320 -230 0 1 {name=l55 lab=wb}
+C {devices/lab_pin.sym} 320 -260 0 1 {name=l56 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -160 0 0 {name=MPC2 W=4 L=2 nf=4 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -190 0 1 {name=l57 lab=ub}
+C {devices/lab_pin.sym} 280 -160 0 0 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 320 -130 0 1 {name=l59 lab=yb}
+C {devices/lab_pin.sym} 320 -160 0 1 {name=l60 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=MC2 W=8 L=4 nf=2 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -90 0 1 {name=l61 lab=yb}
+C {devices/lab_pin.sym} 280 -60 0 0 {name=l62 lab=vbc}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l63 lab=sb}
+C {devices/lab_pin.sym} 320 -60 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 40 0 0 {name=MSK2 W=4 L=2 nf=2 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 10 0 1 {name=l65 lab=xb}
+C {devices/lab_pin.sym} 280 40 0 0 {name=l66 lab=vcmr}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 320 40 0 1 {name=l68 lab=VSS}
+T {sources 0.5 uA, set by the integrator CMFB} 40 -280 0 0 0.2 0.2 {}
+T {The cascode gates sit on VSS. The hvt threshold leaves} 40 -180 0 0 0.2 0.2 {}
+T {about 0.5 V on each PMOS, and the integrator needs the} 40 -165 0 0 0.2 0.2 {}
+T {gigaohm at ya and yb to keep its DC gain.} 40 -150 0 0 0.2 0.2 {}
+T {common gate, L 4 so sa and sb barely follow ya and yb} 40 -80 0 0 0.2 0.2 {}
+T {sinks 0.5 uA, 2x the vcmr diode} 40 20 0 0 0.2 0.2 {}
+
+T {demodulators} 600 -340 0 0 0.3 0.3 {}
+T {The current is demodulated at the cascode sources, so the high-impedance} 600 -320 0 0 0.2 0.2 {}
+T {integrator nodes never switch, and the source and sink mismatch is chopped.} 600 -305 0 0 0.2 0.2 {}
+C {xschem/chop_lv.sym} 700 -200 0 0 {name=xdn}
+C {devices/lab_pin.sym} 560 -260 0 0 {name=l69 lab=xa}
+C {devices/lab_pin.sym} 560 -240 0 0 {name=l70 lab=xb}
+C {devices/lab_pin.sym} 560 -220 0 0 {name=l71 lab=sa}
+C {devices/lab_pin.sym} 560 -200 0 0 {name=l72 lab=sb}
+C {devices/lab_pin.sym} 560 -180 0 0 {name=l73 lab=p1}
+C {devices/lab_pin.sym} 560 -160 0 0 {name=l74 lab=p1b}
+C {devices/lab_pin.sym} 560 -140 0 0 {name=l75 lab=p2}
+C {devices/lab_pin.sym} 840 -260 0 1 {name=l76 lab=p2b}
+C {devices/lab_pin.sym} 840 -240 0 1 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 840 -220 0 1 {name=l78 lab=VDD}
+C {devices/lab_pin.sym} 840 -200 0 1 {name=l79 lab=sa}
+C {devices/lab_pin.sym} 840 -180 0 1 {name=l80 lab=VDD}
+C {devices/lab_pin.sym} 840 -160 0 1 {name=l81 lab=VSS}
+C {xschem/chop_lv.sym} 700 -20 0 0 {name=xdp}
+C {devices/lab_pin.sym} 560 -80 0 0 {name=l142 lab=wa}
+C {devices/lab_pin.sym} 560 -60 0 0 {name=l143 lab=wb}
+C {devices/lab_pin.sym} 560 -40 0 0 {name=l144 lab=ua}
+C {devices/lab_pin.sym} 560 -20 0 0 {name=l145 lab=ub}
+C {devices/lab_pin.sym} 560 0 0 0 {name=l146 lab=p1}
+C {devices/lab_pin.sym} 560 20 0 0 {name=l147 lab=p1b}
+C {devices/lab_pin.sym} 560 40 0 0 {name=l148 lab=p2}
+C {devices/lab_pin.sym} 840 -80 0 1 {name=l149 lab=p2b}
+C {devices/lab_pin.sym} 840 -60 0 1 {name=l150 lab=VSS}
+C {devices/lab_pin.sym} 840 -40 0 1 {name=l151 lab=VDD}
+C {devices/lab_pin.sym} 840 -20 0 1 {name=l152 lab=ua}
+C {devices/lab_pin.sym} 840 0 0 1 {name=l153 lab=VDD}
+C {devices/lab_pin.sym} 840 20 0 1 {name=l154 lab=VSS}
+
+T {integrator and reset} 1000 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -220 0 0 {name=CI1 model=cap_mim_m3_1 W=38 L=38 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -250 0 1 {name=l82 lab=ya}
+C {devices/lab_pin.sym} 1000 -190 0 1 {name=l83 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -220 0 0 {name=CI2 model=cap_mim_m3_1 W=38 L=38 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -250 0 1 {name=l84 lab=yb}
+C {devices/lab_pin.sym} 1100 -190 0 1 {name=l85 lab=VSS}
+T {Cint 5.8 pF per side, with Gm4 and Cs sets the 14 us time constant} 1000 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -40 0 0 {name=MRS W=1 L=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -70 0 1 {name=l86 lab=ya}
+C {devices/lab_pin.sym} 980 -40 0 0 {name=l87 lab=rrst}
+C {devices/lab_pin.sym} 1020 -10 0 1 {name=l88 lab=yb}
+C {devices/lab_pin.sym} 1020 -40 0 1 {name=l89 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1150 -40 0 0 {name=MRSB W=1 L=0.5 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1170 -10 0 1 {name=l90 lab=ya}
+C {devices/lab_pin.sym} 1130 -40 0 0 {name=l91 lab=rrstb}
+C {devices/lab_pin.sym} 1170 -70 0 1 {name=l92 lab=yb}
+C {devices/lab_pin.sym} 1170 -40 0 1 {name=l93 lab=VDD}
+T {differential reset, ya and yb sit near 0.55 V, so both stay far off} 1000 30 0 0 0.2 0.2 {}
+
+T {common-mode feedback} 0 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 450 280 0 0 {name=MCFD W=2 L=2 nf=2 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 470 250 0 1 {name=l94 lab=VDD}
+C {devices/lab_pin.sym} 430 280 0 0 {name=l95 lab=vcfp}
+C {devices/lab_pin.sym} 470 310 0 1 {name=l96 lab=vcfp}
+C {devices/lab_pin.sym} 470 280 0 1 {name=l97 lab=VDD}
+T {diode, MPT1 and MPT2 mirror it 2x} 490 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 150 440 0 0 {name=MCF1 W=2 L=1 nf=1 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 170 410 0 1 {name=l98 lab=VDD}
+C {devices/lab_pin.sym} 130 440 0 0 {name=l99 lab=ya}
+C {devices/lab_pin.sym} 170 470 0 1 {name=l100 lab=scf}
+C {devices/lab_pin.sym} 170 440 0 1 {name=l101 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 440 0 0 {name=MCF2 W=2 L=1 nf=1 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 410 0 1 {name=l102 lab=VDD}
+C {devices/lab_pin.sym} 280 440 0 0 {name=l103 lab=yb}
+C {devices/lab_pin.sym} 320 470 0 1 {name=l104 lab=scf}
+C {devices/lab_pin.sym} 320 440 0 1 {name=l105 lab=VSS}
+T {ya and yb together against vcmr} 110 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 440 0 0 {name=MCF3 W=4 L=1 nf=2 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 470 410 0 1 {name=l106 lab=vcfp}
+C {devices/lab_pin.sym} 430 440 0 0 {name=l107 lab=vcmr}
+C {devices/lab_pin.sym} 470 470 0 1 {name=l108 lab=scf}
+C {devices/lab_pin.sym} 470 440 0 1 {name=l109 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MNCT W=4 L=2 nf=2 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 570 0 1 {name=l110 lab=scf}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l111 lab=vcmr}
+C {devices/lab_pin.sym} 320 630 0 1 {name=l112 lab=VSS}
+C {devices/lab_pin.sym} 320 600 0 1 {name=l113 lab=VSS}
+T {tail 0.5 uA} 340 620 0 0 0.2 0.2 {}
+
+T {Gm4} 700 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 280 0 0 {name=MCMA W=6 L=2 nf=6 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 250 0 1 {name=l114 lab=VDD}
+C {devices/lab_pin.sym} 680 280 0 0 {name=l115 lab=ibr}
+C {devices/lab_pin.sym} 720 310 0 1 {name=l116 lab=ip}
+C {devices/lab_pin.sym} 720 280 0 1 {name=l117 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 280 0 0 {name=MCMB W=6 L=2 nf=6 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 250 0 1 {name=l118 lab=VDD}
+C {devices/lab_pin.sym} 880 280 0 0 {name=l119 lab=ibr}
+C {devices/lab_pin.sym} 920 310 0 1 {name=l120 lab=in}
+C {devices/lab_pin.sym} 920 280 0 1 {name=l121 lab=VDD}
+T {0.75 uA per side, half the tail} 940 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 440 0 0 {name=M4A W=16 L=1 nf=4 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 410 0 1 {name=l122 lab=ip}
+C {devices/lab_pin.sym} 680 440 0 0 {name=l123 lab=ya}
+C {devices/lab_pin.sym} 720 470 0 1 {name=l124 lab=s4}
+C {devices/lab_pin.sym} 720 440 0 1 {name=l125 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 440 0 0 {name=M4B W=16 L=1 nf=4 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 920 410 0 1 {name=l126 lab=in}
+C {devices/lab_pin.sym} 880 440 0 0 {name=l127 lab=yb}
+C {devices/lab_pin.sym} 920 470 0 1 {name=l128 lab=s4}
+C {devices/lab_pin.sym} 920 440 0 1 {name=l129 lab=VSS}
+T {Gm4 about 17 uS, doubled to halve Vint and the integrator leak} 940 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN4T W=12 L=2 nf=6 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l130 lab=s4}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l131 lab=vcmr}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l132 lab=VSS}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l133 lab=VSS}
+T {tail 1.5 uA, 5x the full 300 nA correction} 840 620 0 0 0.2 0.2 {}
+
+T {estimated wire loads} 1200 180 0 0 0.3 0.3 {}
+C {devices/capa.sym} 1200 280 0 0 {name=Cw_xa m=1 value=5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1200 250 0 1 {name=l134 lab=xa}
+C {devices/lab_pin.sym} 1200 310 0 1 {name=l135 lab=VSS}
+C {devices/capa.sym} 1280 280 0 0 {name=Cw_xb m=1 value=5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1280 250 0 1 {name=l136 lab=xb}
+C {devices/lab_pin.sym} 1280 310 0 1 {name=l137 lab=VSS}
+C {devices/capa.sym} 1360 280 0 0 {name=Cw_ya m=1 value=10f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1360 250 0 1 {name=l138 lab=ya}
+C {devices/lab_pin.sym} 1360 310 0 1 {name=l139 lab=VSS}
+C {devices/capa.sym} 1440 280 0 0 {name=Cw_yb m=1 value=10f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1440 250 0 1 {name=l140 lab=yb}
+C {devices/lab_pin.sym} 1440 310 0 1 {name=l141 lab=VSS}
+T {wire estimate, sense nodes and Gm4 gates} 1200 340 0 0 0.2 0.2 {}

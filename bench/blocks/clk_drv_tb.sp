@@ -55,7 +55,10 @@ cenb   enb   0 100f
 cready ready_out 0 100f
 
 .save v(vddl) v(srst) v(rst) v(ch) v(p1) v(p2) v(g1) v(g2) v(h1) v(h2) v(ready_out) i(vmeas)
-.tran 2n 115u
+* The kit flip-flops miscount in ngspice at the default trtol (seen with
+* steps of 2 and 10 ns), so the truncation error is held tighter.
+.option trtol=1
+.tran 10n 115u
 
 * --------------------------------------------------------------------------
 * Measurements

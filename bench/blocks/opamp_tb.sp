@@ -81,11 +81,46 @@ xamp  vgp vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb en enb ibo vcm vdd 0 c
 clp   outp 0 20p
 cln   outn 0 20p
 
+* --------------------------------------------------------------------------
+* Common-mode loops
+* --------------------------------------------------------------------------
+* A second opamp, built from the same leaves with a zero-volt break in each
+* CM control net, gives the two CM loop gains. Its instance lines must follow
+* spice/crux_opamp.spice. Its supply is turned off before the transients.
+.subckt crux_opamp_cmopen vgp vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb en enb ibo vcm VDD VSS
+xpair  vgp vgn s1 dp1 dn1 ota_pair
+xs1    s1 dp1 dn1 d1p d1n cm1l ibo nb ibr en enb VDD VSS ota_stage1
+xchout d1p d1n m1p m1n p1 p1b p2 p2b VSS VDD vcm VDD VSS chop_lv
+xs2    m1p m1n lp ln cm1d cmol vcm ibo nb en enb VDD VSS ota_stage2
+xout   m1p m1n lp ln outp outn rst rstb nb en enb VDD VSS ota_out
+xcmfb  outp outn vcm cmod nb en VDD VSS ota_cmfb
+xrrl   outp outn d1n d1p p1 p1b p2 p2b rrst rrstb ibr VDD VSS rrl
+vbk1   cm1l cm1d dc 0 ac 0
+vbk2   cmol cmod dc 0 ac 0
+.ends crux_opamp_cmopen
+
+vddc  vddc  0 {vdd}
+iiboc iboc  0 1u
+xcm   cgp cgn coutp coutn p1 p1b p2 p2b rst rstb rrst rrstb en enb iboc vcm vddc 0 crux_opamp_cmopen
+clpc  coutp 0 20p
+clnc  coutn 0 20p
+ccgp  cgp 0 4.4p
+ccgn  cgn 0 4.4p
+ecgp  cgpx 0 vol='v(vref) - 0.5*(v(coutp)-v(coutn))'
+ecgn  cgnx 0 vol='v(vref) + 0.5*(v(coutp)-v(coutn))'
+rcgp  cgpx cgp 1e9
+rcgn  cgnx cgn 1e9
+
 .save v(outp) v(outn) v(vgp) v(vgn) v(fbp) v(fbn) v(inp) v(inn)
+.save v(xcm.cm1d) v(xcm.cm1l) v(xcm.cmod) v(xcm.cmol)
 
 .control
 
-* loop gain, broken at the outputs
+* --------------------------------------------------------------------------
+* Loop gains
+* --------------------------------------------------------------------------
+
+* differential loop, broken at the outputs
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 alter @vbrp[acmag] = 0.5
@@ -101,11 +136,44 @@ let ugf_khz = ugf/1e3
 let pm_deg = 180 + phu - 360*ceil(phu/360)
 print ugf_khz pm_deg
 
-* closed loop, and the opamp's own gain inside it
-alter @vinp[acmag] = 0.5
-alter @vinn[acmag] = 0.5
+* first-stage CM loop, broken at cm1
 alter @vbrp[acmag] = 0
 alter @vbrn[acmag] = 0
+alter @v.xcm.vbk1[acmag] = 1
+ac dec 20 10 100meg
+let tcm1 = -v(xcm.cm1d)/v(xcm.cm1l)
+let tcm1db = db(tcm1)
+let tcm1ph = 180/pi*cph(tcm1)
+meas ac ucm1 when tcm1db=0 fall=1
+meas ac phcm1 find tcm1ph at=ucm1
+meas ac gcm1 find tcm1db at=10
+let cm1_ugf_khz = ucm1/1e3
+let pm_cm1_deg = 180 + phcm1 - 360*ceil(phcm1/360)
+let cm1_dc_db = gcm1
+print cm1_ugf_khz pm_cm1_deg cm1_dc_db
+
+* output CM loop, broken at cmo
+alter @v.xcm.vbk1[acmag] = 0
+alter @v.xcm.vbk2[acmag] = 1
+ac dec 20 10 100meg
+let tcmo = -v(xcm.cmod)/v(xcm.cmol)
+let tcmodb = db(tcmo)
+let tcmoph = 180/pi*cph(tcmo)
+meas ac ucmo when tcmodb=0 fall=1
+meas ac phcmo find tcmoph at=ucmo
+meas ac gcmo find tcmodb at=10
+let cmo_ugf_khz = ucmo/1e3
+let pm_cmo_deg = 180 + phcmo - 360*ceil(phcmo/360)
+let cmo_dc_db = gcmo
+print cmo_ugf_khz pm_cmo_deg cmo_dc_db
+alter @v.xcm.vbk2[acmag] = 0
+
+* --------------------------------------------------------------------------
+* Closed loop, phase 1 held
+* --------------------------------------------------------------------------
+
+alter @vinp[acmag] = 0.5
+alter @vinn[acmag] = 0.5
 ac dec 20 1m 100meg
 let acl = (v(outp)-v(outn))/(v(inp)-v(inn))
 let acldb = db(acl)
@@ -122,7 +190,9 @@ let a0_db = a0
 let sign_p1 = rp1/abs(rp1)
 print gain_cl bw_khz a0_db sign_p1
 
-* 1 mV step, phase 1 held
+* 1 mV step
+alter vddc = 0
+alter iiboc = 0
 tran 20n 60u
 let vod = v(outp)-v(outn)
 meas tran vfin avg vod from=50u to=60u
@@ -135,9 +205,15 @@ let overshoot_pct = 100*(vmax-vfin)/vfin
 let settle_1pct_us = (tset-2u)*1e6
 print step_gain overshoot_pct settle_1pct_us
 
-* phase 2 held: the opamp inverts, the closed loop does not
+* --------------------------------------------------------------------------
+* Closed loop, phase 2 held
+* --------------------------------------------------------------------------
+
+* the opamp inverts, the closed loop does not
 alterparam phase2=1
 reset
+alter vddc = 0
+alter iiboc = 0
 ac dec 20 1m 100meg
 let acl2 = (v(outp)-v(outn))/(v(inp)-v(inn))
 let acl2db = db(acl2)
@@ -150,10 +226,15 @@ let gain_cl_p2 = 10^(gcl2/20)*rc2/abs(rc2)
 let sign_p2 = rp2/abs(rp2)
 print gain_cl_p2 sign_p2
 
-* chopping at 100 kHz, same step
+* --------------------------------------------------------------------------
+* Chopping at 100 kHz
+* --------------------------------------------------------------------------
+
 alterparam phase2=0
 alterparam chopping=1
 reset
+alter vddc = 0
+alter iiboc = 0
 tran 20n 60u
 let vodc = v(outp)-v(outn)
 meas tran vchop avg vodc from=40u to=60u

@@ -1,17 +1,11 @@
 * rrl_tb.sp : ripple-reduction loop, integrator direction and injected current
 * ==========================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/xschem/rrl.spice
-.include build/xschem/chop_lv.spice
-.param vdd=1.8
-.temp 27
-
-.param vmid={vdd/2} vpp=0.1 vfirst=0.7 rout=100 rclk=100 ibias=1u
+.param vmid={vdd/2} vpp=0.02 vfirst=0.88 rout=100 rclk=100 ibias=1u
 .csparam vppc={vpp}
 
 * ------------------------------------------------------------------
-* supplies and bias
+* Supplies and bias
 * ------------------------------------------------------------------
 vdd   vdd   0 {vdd}
 vddz  vddz  0 {vdd}
@@ -20,7 +14,7 @@ ibr   ibr   0 {ibias}
 ibz   ibz   0 {ibias}
 
 * ------------------------------------------------------------------
-* phases, and the integrator reset released at 10 us
+* Phases, and the integrator reset released at 10 us
 * ------------------------------------------------------------------
 vp1  p1s  0 pulse(0 {vdd} 50n 1n 1n 4.9u 10u)
 vp1b p1bs 0 pulse({vdd} 0 50n 1n 1n 4.9u 10u)
@@ -34,7 +28,7 @@ vrs  rrs  0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
 vrsb rrsb 0 pwl(0 0 10u 0 10.001u {vdd})
 
 * ------------------------------------------------------------------
-* ripple rising while p1 is high, vpp differential peak to peak
+* Ripple rising while p1 is high, vpp differential peak to peak
 * ------------------------------------------------------------------
 voutp outps 0 pulse({vmid-vpp/4} {vmid+vpp/4} 0 4.9995u 4.9995u 1n 10u)
 voutn outns 0 pulse({vmid+vpp/4} {vmid-vpp/4} 0 4.9995u 4.9995u 1n 10u)
@@ -45,22 +39,24 @@ vsin in 0 {vfirst}
 xdut outp outn ip in p1 p1b p2 p2b rrs rrsb ibr vdd 0 rrl
 
 * ------------------------------------------------------------------
-* same loop with no ripple
+* Same loop with no ripple
 * ------------------------------------------------------------------
-vzo zo 0 {vmid}
+vzo  zo  0 {vmid}
 vzip zip 0 {vfirst}
 vzin zin 0 {vfirst}
 xzero zo zo zip zin p1 p1b p2 p2b rrs rrsb ibz vddz 0 rrl
 
 * ------------------------------------------------------------------
-* power-down: reset on, bias open, phases parked low
+* Power-down: reset on, bias open, phases parked low
 * ------------------------------------------------------------------
 xpd 0 0 0 0 0 0 0 0 vddpd 0 pib vddpd 0 rrl
+
+.save outp outn ip in xdut.ya xdut.yb xdut.xa xdut.sa xdut.wa xdut.s4
+.save xzero.ya xzero.yb vsip#branch vsin#branch vdd#branch vddpd#branch
 
 .control
 set num_threads=1
 option reltol=1e-4
-save outp outn ip in xdut.ya xdut.yb xdut.xa xdut.za xdut.s4 xzero.ya xzero.yb vsip#branch vsin#branch vdd#branch vddpd#branch
 tran 2n 110u
 
 * integrator
@@ -70,23 +66,29 @@ meas tran v0 avg vint from=10u to=20u
 meas tran v1 avg vint from=100u to=110u
 meas tran z0 avg vintz from=10u to=20u
 meas tran z1 avg vintz from=100u to=110u
-let d_vint_mv    = 1000 * (v1 - v0)
-let int_rate     = (v1 - v0) / 90u / vppc
+let d_vint_mv     = 1000 * (v1 - v0)
+let int_rate      = (v1 - v0) / 90u / vppc
 let zero_drift_mv = 1000 * (z1 - z0)
 print d_vint_mv int_rate zero_drift_mv
+
+* The integrator must not droop as Vint grows, so the late rate is held
+* against the early one.
+meas tran v2 avg vint from=20u to=30u
+meas tran v3 avg vint from=90u to=100u
+let int_ratio = (v1 - v3) / (v2 - v0)
+print int_ratio
 
 * injected current, positive into ip and in from the loop
 meas tran a0 avg i(vsip) from=10u to=20u
 meas tran a1 avg i(vsip) from=100u to=110u
 meas tran b0 avg i(vsin) from=10u to=20u
 meas tran b1 avg i(vsin) from=100u to=110u
+meas tran a2 avg i(vsip) from=20u to=30u
+meas tran b2 avg i(vsin) from=20u to=30u
 let d_iip_na = 1e9 * (a1 - a0)
 let d_iin_na = 1e9 * (b1 - b0)
 let icom_na  = (d_iin_na - d_iip_na) / 2
 let i_ip0_na = 1e9 * a0
-meas tran v2 avg vint from=20u to=30u
-meas tran a2 avg i(vsip) from=20u to=30u
-meas tran b2 avg i(vsin) from=20u to=30u
 let gm4_us   = 1e6 * ((b2 - b0) - (a2 - a0)) / (v2 - v0)
 let sign_ok  = (d_vint_mv gt 0) * (d_iip_na lt 0) * (d_iin_na gt 0)
 print d_iip_na d_iin_na icom_na i_ip0_na gm4_us sign_ok
@@ -95,8 +97,9 @@ print d_iip_na d_iin_na icom_na i_ip0_na gm4_us sign_ok
 let ycm = (v(xdut.ya) + v(xdut.yb)) / 2
 meas tran ycm_v avg ycm from=100u to=110u
 meas tran x_v avg v(xdut.xa) from=100u to=110u
+meas tran s_v avg v(xdut.sa) from=100u to=110u
+meas tran w_v avg v(xdut.wa) from=100u to=110u
 meas tran s4_v avg v(xdut.s4) from=100u to=110u
-meas tran z_v avg v(xdut.za) from=100u to=110u
 
 * supply currents
 meas tran ia avg i(vdd) from=100u to=110u

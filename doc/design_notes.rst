@@ -1,0 +1,62 @@
+.. ==========================================================================
+.. design_notes.rst : design failures met, with cause and fix
+.. ==========================================================================
+
+=======================
+crux-shunt design notes
+=======================
+
+Each note below records a design failure met while the first circuit was built, with its cause and its
+fix. The figures come from schematic simulations of block testbenches, named in each note.
+
+1. First-stage transconductance short of 170 uS
+===============================================
+
+The input pair at 8 uA per side gave Gm1 of 135 uS at tt, 143 uS at ss_cold and 125 uS at ff_hot
+(``bench/blocks/gm1_tb.sp``). The pair runs in moderate inversion with gm/Id near 17 /V, and a wider
+pair raised Gm1 by only a few percent. The tail was raised to 24 uA (12 uA per side) and the pair to
+24 fingers of 10 um, so the current per finger, and with it the Vref replica in ``bias``, is unchanged.
+Gm1 is now 203 uS at tt, 215 uS at ss_cold and 187 uS at ff_hot in the same testbench. Stage 1 draws
+about 26.5 uA at tt, and the Miller capacitors grew with Gm1 to keep the 55 kHz crossover.
+
+2. Stage-2 offset through a low first-stage gain
+================================================
+
+Without cascodes the output resistance of the pair held the first-stage gain near 40 dB, so each
+millivolt of stage-2 offset appeared as 11.4 uV of input offset. PMOS cascodes on the pair drains and
+cascoded NMOS loads raised the gain to 78 dB (0.48 uV per mV). The RRL therefore injects at the
+cascode outputs, which sit at vcm.
+
+3. No headroom for a PMOS second stage at ss_cold
+=================================================
+
+The PMOS source-gate voltage of this kit is 1.0 to 1.1 V at ss_cold, so a PMOS-input second stage and a
+floating class-AB output had no room at 1.62 V. The second stage uses an nfet_01v8_lvt input pair, and
+the output PMOS gate follows the NMOS gate through 1 pF above about 1 MHz (class A at signal
+frequencies).
+
+4. Transmission gates too resistive at mid-rail
+===============================================
+
+Regular-threshold transmission gates in ``chop_lv`` measured 156 kohm at mid-rail at ss_cold
+(``bench/blocks/chop_lv_tb.sp``). Low-threshold devices bring the worst case to 5.2 kohm.
+
+5. Coupling capacitors beyond their rating
+==========================================
+
+The gate-drive capacitors of ``chop_hv`` see up to 5.03 V after a common-mode ramp in power-down, just
+above the MIM rating of 5.0 V. The drive uses the kit's vertical parallel-plate capacitors, rated to
+5.5 V, with a coupling ratio of 0.92.
+
+6. RRL correction of the wrong sign
+===================================
+
+The RRL was drawn assuming that a current into the first-stage output raises the output in phase 1,
+while the opamp does the opposite. The correction would have been positive feedback. The RRL outputs
+are crossed at the ``xrrl`` instance of ``crux_opamp``.
+
+7. Mirror ratios off with narrow hvt devices
+============================================
+
+Narrow pfet_01v8_hvt mirrors in ``rrl`` gave ratios off by a factor of 2 to 3. Every mirror there now
+uses equal unit fingers.
