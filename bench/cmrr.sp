@@ -6,11 +6,11 @@
 
 .param vcm_low=0
 .param vcm_high=5
-.param t_release=5u
-.param t_first=120u
-.param t_ramp=125u
-.param t_second=140u
-.param t_stop=255u
+.param t_release=2u
+.param t_first=80u
+.param t_ramp=82u
+.param t_second=95u
+.param t_stop=175u
 
 Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0 {t_first} 0 {t_first+2n} {vdd} {t_second} {vdd} {t_second+2n} 0)
 Vinp   inps  0     pwl(0 {vcm_low} {t_ramp} {vcm_low} {t_ramp+10u} {vcm_high})

@@ -6,10 +6,10 @@
 
 .param vcm=2.5
 .param vfs=30m
-.param t_release=5u
-.param t_plus=120u
-.param t_minus=160u
-.param t_stop=200u
+.param t_release=2u
+.param t_plus=90u
+.param t_minus=120u
+.param t_stop=150u
 
 Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     pwl(0 {vcm} {t_plus} {vcm} {t_plus+200n} {vcm+vfs/2} {t_minus} {vcm+vfs/2} {t_minus+400n} {vcm-vfs/2})

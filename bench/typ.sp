@@ -6,9 +6,9 @@
 
 .param vcm=2.5
 .param vstep=20m
-.param t_release=5u
-.param t_step=115u
-.param t_stop=165u
+.param t_release=2u
+.param t_step=90u
+.param t_stop=130u
 
 Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     pwl(0 {vcm} {t_step} {vcm} {t_step+100n} {vcm+vstep/2})

@@ -7,7 +7,7 @@
 .param vcm=2.5
 .param vin=30m
 .param t_release=20u
-.param t_stop=170u
+.param t_stop=150u
 
 Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     {vcm+vin/2}

@@ -10,6 +10,7 @@
 namespace eval build_cosim {
     variable top        sequencer_cosim
     variable enable     awake
+    variable reset      rst
     variable unit_delay 0.01
 }
 
@@ -64,12 +65,16 @@ proc build_cosim::read_ports {path} {
 # ------------------------------------------------------------------------
 
 # Every output is ANDed with the enable input, so that the model drives
-# nothing while the cells it stands for would be unpowered.
+# nothing while the cells it stands for would be unpowered. The reset is
+# held as well, because unpowered cells lose their state while Icarus
+# would keep it and show it for a moment at the next wake.
 proc build_cosim::wrapper {module inputs outputs} {
     variable top
     variable enable
+    variable reset
 
     if {$enable in [concat $inputs $outputs]} { fail "$module already has a port named $enable" }
+    if {$reset ni $inputs} { fail "$module has no input named $reset" }
     set ports [concat $inputs [list $enable] $outputs]
     set lines [list "`timescale 1ns / 1ps" "" "module $top ([join $ports {, }]);"]
     foreach name [concat $inputs [list $enable]] { lappend lines "    input  $name;" }
@@ -79,7 +84,13 @@ proc build_cosim::wrapper {module inputs outputs} {
     lappend lines ""
 
     set pins {}
-    foreach name $inputs { lappend pins ".$name\($name\)" }
+    foreach name $inputs {
+        if {$name eq $reset} {
+            lappend pins ".$name\($name | ~$enable\)"
+        } else {
+            lappend pins ".$name\($name\)"
+        }
+    }
     foreach name $outputs { lappend pins ".$name\(core_$name\)" }
     lappend lines "    $module core ([join $pins {, }]);" ""
     foreach name $outputs { lappend lines "    assign $name = core_$name & $enable;" }

@@ -21,14 +21,16 @@ xlogic sclk srst ch rst_bias rst_hv rst_rrl ready vddl VSS logic_cosim
 Cin_clk  clk  vss  23f
 Cin_rst  rst  vss  7f
 
-* The outputs follow vddl, because the model keeps running while the
-* header is off and the cells it replaces would then be unpowered.
+* The model keeps running while the header is off, so its outputs are
+* gated by vddl and its flops held in reset, as in the unpowered cells.
+* An unknown output sits at mid-supply so that it shows in the waveforms.
 .model logic_sense adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model logic_drive dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n)
 
-* Clock to output of the flops at tt. It must stay near 1 ns or less but
-* not shrink to picoseconds: a short delay truncates almost every step,
-* and a step that then fails takes ngspice back behind Icarus time.
+* The delay is the flops' clock to output at tt, and the cells in Icarus
+* get only 10 ps. Keep it well above picoseconds, since a short delay
+* makes d_cosim truncate nearly every step and a step that then fails
+* leaves ngspice behind Icarus time (a time reversal error).
 .model logic_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/seq_cosim.vvp"] delay=0.3n
 
 asense  [clk rst vddl]  [d_clk d_rst d_awake]  logic_sense

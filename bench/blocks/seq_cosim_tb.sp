@@ -3,7 +3,6 @@
 .include ../../build/seq/seq.spice
 .include ../../spice/crux_shunt_cosim.spice
 
-
 * --------------------------------------------------------------------------
 * Supply, PD and CLK
 * --------------------------------------------------------------------------
