@@ -35,7 +35,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # Sequencer: Yosys to kit cells, then a SPICE subcircuit
 # --------------------------------------------------------------------------
 
-seq: build/seq/seq.spice
+seq: build/seq/seq.spice build/seq/seq_cosim.vvp
 
 build/seq/seq_gl.v: rtl/seq.sv scripts/synth_seq.tcl
 	@mkdir -p build/seq
@@ -43,6 +43,10 @@ build/seq/seq_gl.v: rtl/seq.sv scripts/synth_seq.tcl
 
 build/seq/seq.spice: build/seq/seq_gl.v scripts/gl2spice.tcl
 	tclsh scripts/gl2spice.tcl $< $@
+
+# the same gate netlist for d_cosim in Icarus (dc and cmrr)
+build/seq/seq_cosim.vvp: build/seq/seq_gl.v scripts/build_cosim.tcl
+	tclsh scripts/build_cosim.tcl $< $@
 
 # --------------------------------------------------------------------------
 # Benches

@@ -2,15 +2,18 @@
 
 .include ../spice/crux_opamp.spice
 .include ../spice/crux_shunt.spice
+.include ../spice/crux_shunt_cosim.spice
 .include stimulus.inc
+
+xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt_cosim
 
 .param vcm_low=0
 .param vcm_high=5
 .param t_release=2u
-.param t_first=80u
-.param t_ramp=82u
-.param t_second=95u
-.param t_stop=175u
+.param t_first=60u
+.param t_ramp=62u
+.param t_second=75u
+.param t_stop=125u
 
 Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0 {t_first} 0 {t_first+2n} {vdd} {t_second} {vdd} {t_second+2n} 0)
 Vinp   inps  0     pwl(0 {vcm_low} {t_ramp} {vcm_low} {t_ramp+10u} {vcm_high})

@@ -2,14 +2,17 @@
 
 .include ../spice/crux_opamp.spice
 .include ../spice/crux_shunt.spice
+.include ../spice/crux_shunt_cosim.spice
 .include stimulus.inc
+
+xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt_cosim
 
 .param vcm=2.5
 .param vfs=30m
 .param t_release=2u
-.param t_plus=90u
-.param t_minus=120u
-.param t_stop=150u
+.param t_plus=60u
+.param t_minus=90u
+.param t_stop=120u
 
 Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     pwl(0 {vcm} {t_plus} {vcm} {t_plus+200n} {vcm+vfs/2} {t_minus} {vcm+vfs/2} {t_minus+400n} {vcm-vfs/2})

@@ -29,6 +29,4 @@ Coutp  outp  0     20p
 Coutn  outn  0     20p
 Cready ready 0     20f
 
-xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt
-
 .save v(outp) v(outn) v(ready) v(pd) i(vidd) i(vib) v(xdut.xcore.vgp) v(xdut.xcore.vgn)

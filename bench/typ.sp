@@ -4,11 +4,13 @@
 .include ../spice/crux_shunt.spice
 .include stimulus.inc
 
+xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt
+
 .param vcm=2.5
 .param vstep=20m
 .param t_release=2u
-.param t_step=90u
-.param t_stop=130u
+.param t_step=60u
+.param t_stop=90u
 
 Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     pwl(0 {vcm} {t_step} {vcm} {t_step+100n} {vcm+vstep/2})

@@ -4,10 +4,12 @@
 .include ../spice/crux_shunt.spice
 .include stimulus.inc
 
+xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt
+
 .param vcm=2.5
 .param vin=30m
 .param t_release=20u
-.param t_stop=150u
+.param t_stop=135u
 
 Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     {vcm+vin/2}

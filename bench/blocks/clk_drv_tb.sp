@@ -54,63 +54,66 @@ cen    en    0 100f
 cenb   enb   0 100f
 cready ready_out 0 100f
 
-.save v(vddl) v(srst) v(rst) v(ch) v(p1) v(p2) v(g1) v(g2) v(h1) v(h2) v(ready_out) i(vmeas)
+.save v(vdd) v(vddl) v(xclk.vddh) v(srst) v(rst) v(ch) v(p1) v(p2) v(g1) v(g2) v(h1) v(h2) v(ready_out) i(vmeas)
 * The kit flip-flops miscount in ngspice at the default trtol (seen with
 * steps of 2 and 10 ns), so the truncation error is held tighter.
 .option trtol=1
 .tran 10n 115u
 
-* --------------------------------------------------------------------------
-* Measurements
-* --------------------------------------------------------------------------
-
-.meas tran ipd_a       avg i(vmeas) from=5u  to=19u
-.meas tran vddl_pd     max v(vddl)  from=5u  to=19u
-.meas tran vddl_on     avg v(vddl)  from=60u to=110u
-.meas tran vddl_min    min v(vddl)  from=60u to=110u
-.meas tran idd_a       avg i(vmeas) from=60u to=110u
-
-.meas tran t_srst      when v(srst)='vdd/2'      fall=1 td=20u
-.meas tran t_rst       when v(rst)='vdd/2'       fall=1 td=20u
-.meas tran t_ch        when v(ch)='vdd/2'        rise=1 td=20u
-.meas tran t_ready     when v(ready_out)='vdd/2' rise=1 td=20u
-
-.meas tran nov_p12     trig v(p1) val='vdd/2' fall=1 td=60u targ v(p2) val='vdd/2' rise=1 td=60u
-.meas tran nov_p21     trig v(p2) val='vdd/2' fall=1 td=60u targ v(p1) val='vdd/2' rise=1 td=60u
-.meas tran nov_h12     trig v(h1) val='vdd/2' fall=1 td=60u targ v(h2) val='vdd/2' rise=1 td=60u
-.meas tran nov_h21     trig v(h2) val='vdd/2' fall=1 td=60u targ v(h1) val='vdd/2' rise=1 td=60u
-.meas tran skew_rise   trig v(g1) val='vdd/2' rise=1 td=60u targ v(h1) val='vdd/2' rise=1 td=60u
-.meas tran skew_fall   trig v(g1) val='vdd/2' fall=1 td=60u targ v(h1) val='vdd/2' fall=1 td=60u
-.meas tran h1_rise     trig v(h1) val='vdd*0.1' rise=1 td=60u targ v(h1) val='vdd*0.9' rise=1 td=60u
-
 .control
 run
-let idd_ua         = idd_a * 1e6
-let ipd_na         = ipd_a * 1e9
-let srst_release_us = (t_srst - 20u) * 1e6
-let rst_release_us  = (t_rst - 20u) * 1e6
-let first_ch_us     = (t_ch - 20u) * 1e6
-let ready_us        = (t_ready - 20u) * 1e6
-let nov_ns          = 1e9 * nov_p12
-let nov21_ns        = 1e9 * nov_p21
-let hnov_ns         = 1e9 * nov_h12
-let hnov21_ns       = 1e9 * nov_h21
-let skew_rise_ns    = 1e9 * skew_rise
-let skew_fall_ns    = 1e9 * skew_fall
-let h1_edge_ns      = 1e9 * h1_rise
+let half = 0.5 * v(vdd)[0]
+let low  = 0.1 * v(vdd)[0]
+let high = 0.9 * v(vdd)[0]
+
+* Power-down with CLK running
+meas tran ipd_a     avg i(vmeas)  from=5u  to=19u
+meas tran vddl_pd   max v(vddl)   from=5u  to=19u
+
+* Release
+meas tran t_srst    when v(srst)=$&half      fall=1 td=20u
+meas tran t_rst     when v(rst)=$&half       fall=1 td=20u
+meas tran t_ch      when v(ch)=$&half        rise=1 td=20u
+meas tran t_ready   when v(ready_out)=$&half rise=1 td=20u
+
+* Awake, chopping
+meas tran idd_a     avg i(vmeas)  from=60u to=110u
+meas tran vddl_on   avg v(vddl)   from=60u to=110u
+meas tran vddl_min  min v(vddl)   from=60u to=110u
+meas tran vddh_min  min v(xclk.vddh) from=60u to=110u
+
+* Phases, one period after the release
+meas tran nov_p12   trig v(p1) val=$&half fall=1 td=60u targ v(p2) val=$&half rise=1 td=60u
+meas tran nov_p21   trig v(p2) val=$&half fall=1 td=60u targ v(p1) val=$&half rise=1 td=60u
+meas tran nov_h12   trig v(h1) val=$&half fall=1 td=60u targ v(h2) val=$&half rise=1 td=60u
+meas tran nov_h21   trig v(h2) val=$&half fall=1 td=60u targ v(h1) val=$&half rise=1 td=60u
+meas tran skew_r    trig v(g1) val=$&half rise=1 td=60u targ v(h1) val=$&half rise=1 td=60u
+meas tran skew_f    trig v(g1) val=$&half fall=1 td=60u targ v(h1) val=$&half fall=1 td=60u
+meas tran h1_rise   trig v(h1) val=$&low  rise=1 td=60u targ v(h1) val=$&high rise=1 td=60u
+
+let idd_ua           = idd_a * 1e6
+let ipd_na           = ipd_a * 1e9
+let srst_release_us  = (t_srst - 20u) * 1e6
+let rst_release_us   = (t_rst - 20u) * 1e6
+let first_ch_us      = (t_ch - 20u) * 1e6
+let ready_us         = (t_ready - 20u) * 1e6
+let nov_ns           = 1e9 * min(nov_p12, nov_p21)
+let hnov_ns          = 1e9 * min(nov_h12, nov_h21)
+let skew_rise_ns     = 1e9 * skew_r
+let skew_fall_ns     = 1e9 * skew_f
+let h1_edge_ns       = 1e9 * h1_rise
 echo "idd_ua = $&idd_ua"
 echo "ipd_na = $&ipd_na"
+echo "vddl_pd = $&vddl_pd"
 echo "vddl_on = $&vddl_on"
 echo "vddl_min = $&vddl_min"
-echo "vddl_pd = $&vddl_pd"
+echo "vddh_min = $&vddh_min"
 echo "srst_release_us = $&srst_release_us"
 echo "rst_release_us = $&rst_release_us"
 echo "first_ch_us = $&first_ch_us"
 echo "ready_us = $&ready_us"
 echo "nov_ns = $&nov_ns"
-echo "nov21_ns = $&nov21_ns"
 echo "hnov_ns = $&hnov_ns"
-echo "hnov21_ns = $&hnov21_ns"
 echo "skew_rise_ns = $&skew_rise_ns"
 echo "skew_fall_ns = $&skew_fall_ns"
 echo "h1_edge_ns = $&h1_edge_ns"

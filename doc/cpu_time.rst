@@ -1,0 +1,57 @@
+.. ==========================================================================
+.. cpu_time.rst : simulation time of the benches and of CI
+.. ==========================================================================
+
+=====================
+crux-shunt CPU time
+=====================
+
+1. Simulation rate
+==================
+
+The whole amplifier is simulated in ngspice with one thread per run, ``reltol=1e-4`` and a 100 ns
+step limit. The table below lists the runs that were timed on this 8-core machine while other
+simulations shared it, so the wall times are upper bounds. Every run is of the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Sequencer
+     - Simulated (us)
+     - CPU (s)
+   * - ``typ`` at tt, t_stop 165 us (before the benches were shortened)
+     - transistors
+     - 165
+     - 1257
+   * - ``wake`` at tt, vcm 0 and 5 V in parallel, t_stop 170 us
+     - transistors
+     - 170
+     - 1432 each
+   * - ``dc`` at tt, cut to 40 us
+     - transistors
+     - 40
+     - 338
+   * - ``dc`` at tt, cut to 40 us
+     - Icarus through ``d_cosim``
+     - 40
+     - 107
+
+The transistor sequencer is about 60 % of the device evaluations, and the 1.6 MHz clock edges set most
+of the time steps. Co-simulating the same gate netlist in Icarus through ``d_cosim`` runs ``dc`` 3.2
+times faster. ``dc`` and ``cmrr`` therefore use ``spice/crux_shunt_cosim.spice``, while ``wake`` and
+``typ`` keep the transistor sequencer, whose leakage and edges are counted in the supply currents.
+
+A 15 us window after the release was also run with other settings. ``reltol=1e-3`` took 64 % of the
+time of ``reltol=1e-4``, and a 100 ns step limit in place of 10 ns took 84 %. The step limit was
+raised. The tolerance was kept, because the offset allocation holds 5 uV for the numerical floor.
+
+2. Timed sign-off runs
+======================
+
+RUN_TABLE
+
+3. Whole CI run
+===============
+
+CI_TIME
