@@ -60,3 +60,27 @@ are crossed at the ``xrrl`` instance of ``crux_opamp``.
 
 Narrow pfet_01v8_hvt mirrors in ``rrl`` gave ratios off by a factor of 2 to 3. Every mirror there now
 uses equal unit fingers.
+
+8. RRL too slow to settle before READY
+======================================
+
+The first RRL left 4.6 mV of ripple after 140 us for a 1 mV pair offset, with a decay time constant of
+49 us (``bench/blocks/rrl_loop_tb.sp``, tt). The integrator leaked through the output resistance of its
+PMOS sources (about 50 Mohm, a loop gain near 7), and the demodulator at the integrator node acted as a
+switched-capacitor leak. An hvt cascode with its gate on VSS was added to the sources, the demodulator
+was moved to the cascode sources, and Gm4 and Cint were doubled. The time constant is now 14.7 us at tt,
+12.7 us at ss_cold and 15.4 us at ff_hot, and the ripple settles to about 0.3 mV per mV of offset.
+
+9. Time reversal in the co-simulated sequencer
+==============================================
+
+With a 10 ps delay on the d_cosim model and 0.3 ns on the cells, ngspice stopped with a time reversal
+error from Icarus at the wake (``bench/blocks/seq_cosim_tb.sp``, tt). The 0.3 ns clock-to-output delay
+was moved into the d_cosim model, where ngspice can schedule it, and the cells keep 10 ps.
+
+10. Stale state in the co-simulated sequencer
+=============================================
+
+At a second wake, Icarus still held the state from before the power-down and showed it for a few ns,
+because the model keeps running while vddl is off. The model's reset is now held while vddl is below
+half of VDD, and its outputs follow vddl.

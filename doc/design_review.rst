@@ -37,8 +37,9 @@ finding with no covering run says so.
      - likely miss
      - Reset asserted by PD or the always-on power-on reset, released through a two-flop
        synchroniser once vddl is up.
-     - ``cmrr`` wakes twice with a power-down between. PD pulses of 1 and 50 us and the supply ramp
-       are not run yet.
+     - ``cmrr`` wakes twice with a power-down between, and ``bench/blocks/seq_cosim_tb.sp`` shows the
+       sequence again after a second power-down. PD pulses of 1 and 50 us after READY and the supply
+       ramp are not run yet (``mode_changes`` in ``signoff/pending``).
    * - R3
      - The bench mirror's reference branch was fed from the measured supply, so the power-down
        current read above 1.16 uA.
@@ -63,7 +64,8 @@ finding with no covering run says so.
      - CI time rested on an unmeasured simulation rate.
      - margin risk
      - One ``dc`` and one ``cmrr`` run timed at tt and ss_cold before the benches were fixed.
-     - ``doc/cpu_time.rst``.
+     - ``doc/cpu_time.rst``. The transistor sequencer made ``dc`` too slow, so ``dc`` and ``cmrr``
+       co-simulate the gate netlist through ``d_cosim`` (3.2 times faster).
    * - R7
      - Skew between the input and feedback choppers adds 0.04 % of gain error per ns.
      - margin risk
@@ -75,30 +77,32 @@ finding with no covering run says so.
      - blocks a row
      - ``loop`` and ``noise`` bias each on-phase HV gate through 1 Gohm and check the switch
        operating points.
-     - ``loop`` and ``noise`` print ``switch_margin_mv``, held by their own rows.
+     - ``loop`` and ``noise`` print ``switch_margin_mv``, held by the own rows ``switch_bias_loop`` and
+       ``switch_bias_noise``.
    * - R9
      - Clock lines coupling unequally into vgp and vgn give 22 uV per 0.1 fF of imbalance.
      - likely miss after extraction
      - VSS shield around vgp and vgn, symmetric clock routes, an 11 uV budget line.
-     - Not covered yet, because the core is not drawn.
+     - Not covered yet, because the core is not drawn (``layout``).
    * - R10
      - A common-mode rise while awake lifts vgp and vgn, and the pseudo-resistors alone take
        milliseconds to pull them back.
      - likely miss in use
      - Clamps in ``pseudo_res`` both ways (vref - 0.5 V to vref + 0.4 V).
-     - ``bench/blocks/pseudo_res_tb.sp`` prints the clamp currents. The awake common-mode step and
-       ramp are not run yet.
+     - ``bench/blocks/pseudo_res_tb.sp`` prints the clamp currents. The upward clamp passes only 3 nA
+       at vref + 0.4 V at ss_cold, so a 0 to 5 V ramp in 10 us while awake would lift vgp to about
+       vref + 0.6 V. The awake common-mode step and ramp are not run yet (``mode_changes``).
    * - R11
      - READY stays high if CLK stops while awake.
      - margin risk
      - CLK must run while awake (datasheet); a missing-clock detector is a later addition.
-     - Not covered yet.
+     - Not covered yet (``mode_changes``).
    * - R12
      - Halving the capacitor that sets the bandwidth can raise the phase margin, so the planted
        compensation fault might catch nothing.
      - margin risk
      - The fault is chosen so that ``pm_deg`` falls below 55 degrees.
-     - Not covered yet, because the faults are not planted.
+     - Not covered yet, because the faults are not planted (``fault_compensation``).
 
 2. Second reading
 =================
@@ -135,4 +139,6 @@ A second reading of the plan found the cases below. They are listed with the sam
      - margin risk
      - ``loop`` holds the RRL integrator in reset. A chopped transient row for the damping of both
        loops is still to come.
-     - ``loop`` (rrst high). The chopped damping row is listed in ``signoff/pending``.
+     - ``loop`` holds rrst high. ``bench/blocks/rrl_loop_tb.sp`` runs the chopped loop with a 1 mV
+       offset and the RRL released, and shows no ringing at any corner (time constant 12.7 to 15.4 us).
+       It is a block testbench, not a sign-off row yet (``rrl_damping``).

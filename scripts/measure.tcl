@@ -55,14 +55,33 @@ proc measure::column {table name} {
     return [dict get $table $name]
 }
 
-# Reads `.param NAME=VALUE` from a deck; SPICE suffixes are understood.
-proc measure::deck_param {deck name} {
+proc measure::read_deck {deck} {
     if {![file readable $deck]} {
         error "measure: no deck $deck"
     }
     set channel [open $deck r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Run folder, its deck and its data table, for a post script: the folder is
+# SIGNOFF_DIR or the first argument.
+proc measure::open_run {data} {
+    global env argv
+    if {[info exists env(SIGNOFF_DIR)]} {
+        set run $env(SIGNOFF_DIR)
+    } elseif {[llength $argv] == 1} {
+        set run [lindex $argv 0]
+    } else {
+        error "measure: no run folder (SIGNOFF_DIR or one argument)"
+    }
+    return [list $run [file join $run run.sp] [read_table [file join $run $data]]]
+}
+
+# Reads `.param NAME=VALUE` from a deck; SPICE suffixes are understood.
+proc measure::deck_param {deck name} {
+    set text [read_deck $deck]
     set found {}
     foreach line [split $text \n] {
         if {[regexp -nocase "^\\.param\\s+(.*)$" $line -> rest]} {
@@ -350,12 +369,7 @@ proc measure::switch_margin {values} {
 
 # Temperature of a deck from its `.temp` line, in C.
 proc measure::deck_temp {deck} {
-    if {![file readable $deck]} {
-        error "measure: no deck $deck"
-    }
-    set channel [open $deck r]
-    set text [read $channel]
-    close $channel
+    set text [read_deck $deck]
     if {![regexp -nocase -line {^\.temp\s+(\S+)} $text -> value]} {
         error "measure: $deck has no .temp line"
     }

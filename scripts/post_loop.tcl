@@ -5,6 +5,9 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set run [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [lindex $argv 0]}]
+if {$run eq ""} {
+    error "post: no run folder (SIGNOFF_DIR or one argument)"
+}
 
 measure::figure switch_margin_mv [expr {1e3 * [measure::switch_margin [measure::read_values [file join $run op.txt]]]}]
 

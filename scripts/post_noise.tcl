@@ -5,6 +5,9 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set run [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [lindex $argv 0]}]
+if {$run eq ""} {
+    error "post: no run folder (SIGNOFF_DIR or one argument)"
+}
 set values [measure::read_values [file join $run op.txt]]
 set table [measure::read_table [file join $run noise.dat]]
 

@@ -4,9 +4,7 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set run [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [lindex $argv 0]}]
-set deck [file join $run run.sp]
-set table [measure::read_table [file join $run wake.dat]]
+lassign [measure::open_run wake.dat] run deck table
 
 set t       [measure::column $table time]
 set vout    [measure::column $table vout]

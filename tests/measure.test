@@ -251,6 +251,24 @@ test deck-temp-missing {a deck without .temp fails} -body {
     measure::deck_temp [file join $cases no_param.sp]
 } -returnCodes error -match glob -result {*no .temp line*}
 
+test open-run-no-folder {a post script without a run folder fails} -body {
+    set saved $::argv
+    set ::argv {}
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    set code [catch {measure::open_run dc.dat} message]
+    set ::argv $saved
+    list $code $message
+} -result {1 {measure: no run folder (SIGNOFF_DIR or one argument)}}
+
+test open-run-no-data {a run folder without its data file fails} -body {
+    set saved $::argv
+    set ::argv [list $cases]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    set code [catch {measure::open_run dc.dat} message]
+    set ::argv $saved
+    list $code [string match {*no data file*} $message]
+} -result {1 1}
+
 removeFile roundtrip.dat [temporaryDirectory]
 removeFile deck.sp [temporaryDirectory]
 cleanupTests
