@@ -96,6 +96,17 @@ Vxn    afn   aon   dc 0 ac 0.5 180
 Vxc    acmol acmod dc 0 ac 0
 Vx1    acm1l acm1d dc 0 ac 0
 
+* Start the operating point with the held gates at their bias, because at
+* ff_hot Newton does not find it from zero and the transient fallback
+* leaves the 1 Gohm gate nodes far from their sources.
+.nodeset v(xamp.gp1)={vcm+vgate} v(xamp.gn1)={vcm+vgate} v(xamp.grb)={vcm+vgate}
+.nodeset v(xamp.gp2)={vcm} v(xamp.gn2)={vcm} v(xamp.gr)={vcm}
+
+* A shunt of 1 Tohm on every node and more Newton iterations let the
+* operating point converge at ff_hot; the shunts add well under 0.1 % of the
+* pseudo-resistor noise.
+.option rshunt=1e12 itl1=1000
+
 .control
 op
 let vgs_on_p1 = v(xamp.gp1) - v(xamp.inp)

@@ -29,6 +29,11 @@ Vlow   swlo  0     {vcm-0.1}
 Rlp    swcp  swlo  100k
 Rln    swcn  swlo  100k
 
+* A shunt of 1 Tohm on every node and more Newton iterations let the
+* operating point converge at ff_hot; the shunts add well under 0.1 % of the
+* pseudo-resistor noise.
+.option rshunt=1e12 itl1=1000
+
 .control
 op
 let vgs_on_p1 = v(gp1) - v(inp)

@@ -84,3 +84,38 @@ was moved into the d_cosim model, where ngspice can schedule it, and the cells k
 At a second wake, Icarus still held the state from before the power-down and showed it for a few ns,
 because the model keeps running while vddl is off. The model's reset is now held while vddl is below
 half of VDD, and its outputs follow vddl.
+
+11. Kit flip-flops miscount at the default transient tolerance
+==============================================================
+
+The converted sequencer counted wrongly in ngspice at the default ``trtol`` with 2, 5 and 10 ns step
+limits and 2 ns clock edges (scratch runs of the converted netlist, tt). ``.option trtol=1`` counts
+correctly and is faster than a 0.2 ns step limit. ngspice already uses ``trtol=1`` whenever XSPICE
+devices are present, as in ``dc`` and ``cmrr`` with the co-simulated sequencer.
+
+12. Skew between the HV and CH_fb phase drivers
+===============================================
+
+With identical output stages the h1 driver, loaded by about 2 pF of coupling capacitors, lagged the g1
+driver by 1.04 ns at tt and 1.59 ns at ss_cold (``bench/blocks/clk_drv_tb.sp``), above the 1 ns that
+the gain budget allows. The g stage is now a quarter-size copy driving a 0.46 pF MIM replica load, and
+the skew at tt is below 0.1 ns. ss_cold has not been run on this revision.
+
+13. Supply droop on vddl from the HV drivers
+============================================
+
+The edges of the h drivers pulled vddl down by up to 0.12 V, which reached the sequencer's flip-flops.
+The h drivers now have their own hvt header and decoupling on ``vddh``.
+
+14. Merged sequencer outputs
+============================
+
+Yosys merged rst_rrl into rst_bias and tied the first synchroniser flop's D input to a constant, which
+left the converted netlist with ``assign`` statements. The outputs are kept apart with ``insbuf`` and the
+constant comes from a conb tie cell. The converter rejects ``assign`` and constants.
+
+15. Longest channel of the kit models
+=====================================
+
+``pfet_01v8`` and ``nfet_01v8`` have no model beyond L = 8 um in ngspice ("could not find a valid
+modelname"). Longer always-on devices are two L = 8 um devices in series.
