@@ -49,9 +49,59 @@ raised. The tolerance was kept, because the offset allocation holds 5 uV for the
 2. Timed sign-off runs
 ======================
 
-RUN_TABLE
+The first whole ``signoff run`` of the configuration (a clean clone under ``.ci/run``) timed every
+run. The table below lists one run of each bench, as wall time with up to eight runs sharing the
+eight cores, from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Sequencer
+     - Simulated (us)
+     - tt (s)
+     - ss_cold (s)
+     - ff_hot (s)
+   * - ``dc``
+     - ``d_cosim``
+     - 120
+     - 326
+     - 303
+     - 332
+   * - ``cmrr``
+     - ``d_cosim``
+     - 125
+     - 315
+     - 312
+     - 306
+   * - ``typ``
+     - transistors
+     - 90
+     - 882
+     -
+     -
+   * - ``wake``
+     - transistors
+     - 135
+     - 925
+     -
+     -
+   * - ``noise``, ``loop``, ``gm1``
+     - none
+     - ``.noise`` and ``.ac``
+     - 9, 11, 1
+     -
+     -
+
+The configuration asks for 3 ``typ``, 45 ``dc``, 15 ``cmrr``, 6 ``wake`` and 9 small-signal runs, about
+6 CPU-hours in all. In that first run the ``typ`` and ``wake`` runs at ss_cold and ff_hot were not
+simulated, because the sequencer was given as a plain netlist, which signoff takes at one corner only.
 
 3. Whole CI run
 ===============
 
-CI_TIME
+The first whole run of ``.ci/run`` on 8 cores took 55 minutes of wall time and 351 minutes of CPU,
+without the four ``wake`` and two ``typ`` runs named above. This is above the 30-minute aim. The
+projection for the whole configuration is about 70 minutes, within the 120 minutes that CI allows.
+The remaining levers are a shorter ``wake`` (its transistor sequencer dominates) and the co-simulated
+sequencer in ``typ``.

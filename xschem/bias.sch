@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {bias.sch : reference mirror, vref replica and vcm} -100 -400 0 0 0.4 0.4 {}
+T {==================================================
+bias.sch : reference mirror, vref replica and vcm
+==================================================} -100 -400 0 0 0.3 0.3 {}
 T {IBIAS 1 uA in, opened by M1 when en is low} 0 -80 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=IBIAS}
 C {devices/ipin.sym} -200 -260 0 0 {name=p2 lab=en}

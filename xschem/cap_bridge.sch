@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {==================================================
+cap_bridge.sch : input and feedback MIM bridge with dummies
+==================================================} -400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=cp}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=cn}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=fp}

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {==================================================
+chop_hv.sch : floating input chopper, capacitively driven gates
+==================================================} -400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -500 -600 0 0 {name=p1 lab=INP}
 C {iopin.sym} -500 -570 0 0 {name=p2 lab=INN}
 C {iopin.sym} -500 -540 0 0 {name=p3 lab=cp}

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {==================================================
+chop_lv.sch : transmission-gate chopper with reset to vr
+==================================================} -400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=a}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=b}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=ya}

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {==================================================
+pseudo_res.sch : subthreshold pseudo-resistors, reset and clamps
+==================================================} -400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=vgp}
 C {iopin.sym} -500 -370 0 0 {name=p2 lab=vgn}
 C {ipin.sym} -500 -340 0 0 {name=p3 lab=vref}
