@@ -101,7 +101,8 @@ simulated, because the sequencer was given as a plain netlist, which signoff tak
 ===============
 
 The first whole run of ``.ci/run`` on 8 cores took 55 minutes of wall time and 351 minutes of CPU,
-without the four ``wake`` and two ``typ`` runs named above. This is above the 30-minute aim. The
-projection for the whole configuration is about 70 minutes, within the 120 minutes that CI allows.
-The remaining levers are a shorter ``wake`` (its transistor sequencer dominates) and the co-simulated
-sequencer in ``typ``.
+without the four ``wake`` and two ``typ`` runs named above. The second, with every run, took 56
+minutes of wall time and 402 minutes of CPU, because the ``typ`` runs at ss_cold and ff_hot overlap
+``dc`` and the six ``wake`` runs overlap each other at the end. This is above the 30-minute aim and
+within the 120 minutes that CI allows. The remaining levers are a shorter ``wake``, whose transistor
+sequencer dominates the last 20 minutes, and the co-simulated sequencer in ``typ``.

@@ -45,7 +45,37 @@ The macro has the ports in the table below, in subcircuit order (`spice/crux_shu
 
 ## 3. Results
 
-RESULTS_TABLE
+The table below gives the worst figure of each row at each corner (tt at 1.8 V and 27 C, ss_cold at
+1.62 V and 0 C, ff_hot at 1.98 V and 100 C). Every figure comes from the schematic, simulated in the
+`.ci/run` sign-off run of this tree (`signoff run signoff/crux_shunt.toml`), and the bench named in the
+last column made it. The wake currents at ss_cold and at ff_hot with 5 V were read from that run's
+waveforms by the present post script, which no longer stops where READY stays low. The `ss_cold` and `ff_hot` currents of `supply_current` are shown for reference,
+because that row holds at tt only. Bold figures miss their limit and stand in `signoff/pending`. Rows
+with mismatch take the worst of 5 fixed-seed samples, and `dc` the worst of the common modes 0, 2.5 and
+5 V. The noise is an estimate from `.noise` on the unchopped loop held in phase 1, with the on-resistance
+noise of the input switches added, because ngspice has no periodic noise analysis.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Step gain, 20 mV step at 2.5 V (function) | 19.9 to 20.1 V/V | 20.016 | 19.962 | 19.960 | `typ` |
+| Input offset, worst of 3 common modes x 5 samples | <= 50 uV | **129.0** | **102.7** | **128.3** | `dc` |
+| Gain error, worst of 3 common modes x 5 samples | <= 0.5 % | 0.343 | 0.315 | 0.347 | `dc` |
+| CMRR, 0 to 5 V, worst of 5 samples | >= 100 dB | 125.8 | 125.0 | 132.2 | `cmrr` |
+| Input noise, 80 to 120 kHz (estimate from .noise) | <= 60 nV/rtHz | 31.6 | 29.7 | 35.5 | `noise` |
+| Wake-up to 0.1 % of full scale, worst of 0 and 5 V | <= 100 us | 48 | 49 | **109.5** | `wake` |
+| Settling error at READY, input-referred | <= 30 uV | 0.73 | **no READY** | **no READY** (6.9 at 0 V) | `wake` |
+| Phase margin, differential loop | >= 55 deg | 86.9 | 86.8 | 86.8 | `loop` |
+| Phase margin, output CM loop | >= 55 deg | 67.6 | 68.7 | 66.3 | `loop` |
+| Phase margin, first-stage CM loop | >= 55 deg | 99.3 | 99.8 | 98.4 | `loop` |
+| Supply current, awake | <= 70 uA (tt) | 54.4 | 56.2 | 59.6 | `wake` |
+| Supply current, power-down, CLK running | <= 200 nA | 0.26 | 0.25 | 1.62 | `wake` |
+| Output ripple at 100 kHz, peak (stretch) | <= 2 mV | **5.45** | **5.29** | **6.00** | `dc` |
+| First-stage Gm1 (own row) | >= 170 uS | 202.8 | 214.9 | 186.8 | `gm1` |
+
+Not yet judged: the drawn core after extraction, the real-number model (closed-loop gain agreement and
+INL), and the sequencer's own bench and OpenROAD flow. `signoff/pending` lists them with the rows above
+that miss.
+
 
 ## 4. Use
 
