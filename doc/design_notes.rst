@@ -119,3 +119,13 @@ constant comes from a conb tie cell. The converter rejects ``assign`` and consta
 
 ``pfet_01v8`` and ``nfet_01v8`` have no model beyond L = 8 um in ngspice ("could not find a valid
 modelname"). Longer always-on devices are two L = 8 um devices in series.
+
+16. Wake figures lost with READY
+================================
+
+At ss_cold and at ff_hot with 5 V, READY did not rise within 115 us of the release in the ``wake``
+bench (second sign-off run, schematic). The post script stopped at the missing READY edge, and signoff
+then discarded every figure of those runs, so the wake-up time and both supply currents went
+unmeasured as well. The post script now prints every figure that does not need READY and leaves out
+only the READY error, whose row then fails for want of a value. The missing READY itself is open
+(``signoff/pending``); note 11 gives the likely cause.
