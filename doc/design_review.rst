@@ -12,7 +12,8 @@ crux-shunt plan review
 The plan was read against the specification by reviewers who had no part in it, and each finding was
 worked through with numbers before the plan was fixed. The table below lists every finding with the case
 that fails, its severity, the fix that the design carries, and the bench or run that covers it now. A
-finding with no covering run says so.
+finding with no covering run says so. Every figure in the tables comes from a schematic simulation of the bench
+named beside it.
 
 .. list-table::
    :header-rows: 1
