@@ -10,23 +10,26 @@ xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt_cosim
 .param vcm=2.5
 .param vfs=30m
 .param t_release=2u
-.param t_plus=60u
-.param t_minus=90u
-.param t_stop=120u
+.param t_plus=105u
+.param t_minus=165u
+.param t_stop=224u
 
 Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     pwl(0 {vcm} {t_plus} {vcm} {t_plus+200n} {vcm+vfs/2} {t_minus} {vcm+vfs/2} {t_minus+400n} {vcm-vfs/2})
 Vinn   inns  0     pwl(0 {vcm} {t_plus} {vcm} {t_plus+200n} {vcm-vfs/2} {t_minus} {vcm-vfs/2} {t_minus+400n} {vcm+vfs/2})
 
+.save v(xdut.rst_bias)
 .tran 100n {t_stop}
 
+* Raw points, no linearize: the chopping spikes are nanoseconds wide and
+* a resampled grid would alias them into the period means.
 .control
 set wr_singlescale
 set wr_vecnames
 run
-linearize v(outp) v(outn) v(ready)
 let vout = v(outp) - v(outn)
-wrdata dc.dat vout v(ready)
+let rst_bias = v(xdut.rst_bias)
+wrdata dc.dat vout v(ready) rst_bias
 .endc
 
 .end

@@ -67,6 +67,12 @@ xamp   vgp vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb en enb ibo vcmr vdd 0
 Coutp  outp  0     20p
 Coutn  outn  0     20p
 xchfb  fbn fbp fp fn p1 p1b p2 p2b rst rstb vcmr vdd 0 chop_lv
+
+* The held loop has no DC path through Cfb, so its differential output would
+* sit wherever the offsets put it. 100 Gohm across each Cfb closes the loop
+* at DC and leaves it unchanged above about 8 Hz.
+Rdcp   fp    vgp   100G
+Rdcn   fn    vgn   100G
 .ends held_loop
 
 * crux_opamp with its two CM control nets brought out; keep the instances
@@ -86,15 +92,34 @@ xrrl   outp outn d1n d1p p1 p1b p2 p2b rrst rrstb ibr VDD VSS rrl
 * Loop probes
 * --------------------------------------------------------------------------
 
-* Each loop is probed by a series voltage source at a net whose load is a
-* capacitor or a gate, far above the driving impedance, so one injection
-* gives the loop gain. A run drives one source and leaves the others at 0.
+* Every loop is broken at one net and measured by double injection: a run
+* with a series voltage and a run with a shunt current at the same place,
+* combined as T = (Tv Ti - 1) / (Tv + Ti + 2), so no break needs to be of
+* high impedance. Ammeters Vd* sit on the driver side, Vl* on the load side.
 Vsup   vdd   0     {vdd}
-xamp   aop aon afp afn acmod acmol acm1d acm1l vdd held_loop
-Vxp    afp   aop   dc 0 ac 0.5
-Vxn    afn   aon   dc 0 ac 0.5 180
-Vxc    acmol acmod dc 0 ac 0
-Vx1    acm1l acm1d dc 0 ac 0
+xamp   dop don lfp lfn dcmo lcmo dcm1 lcm1 vdd held_loop
+
+* differential loop, at the opamp outputs
+Vdp    dop   jop   0
+Vdn    don   jon   0
+Vxp    mfp   jop   dc 0 ac 0.5
+Vxn    mfn   jon   dc 0 ac 0.5 180
+Ixp    0     mfp   dc 0 ac 0
+Ixn    0     mfn   dc 0 ac 0
+Vlp    mfp   lfp   0
+Vln    mfn   lfn   0
+
+* output CM loop, at the ota_cmfb output
+Vdc    dcmo  jcmo  0
+Vxc    mcmo  jcmo  dc 0 ac 0
+Ixc    0     mcmo  dc 0 ac 0
+Vlc    mcmo  lcmo  0
+
+* first-stage CM loop, at its control node
+Vd1    dcm1  jcm1  0
+Vx1    mcm1  jcm1  dc 0 ac 0
+Ix1    0     mcm1  dc 0 ac 0
+Vl1    mcm1  lcm1  0
 
 * Start the operating point with the held gates at their bias, because at
 * ff_hot Newton does not find it from zero and the transient fallback
@@ -109,40 +134,60 @@ Vx1    acm1l acm1d dc 0 ac 0
 
 .control
 op
+
+* The bench sets every off gate equal to its source, so only the on
+* switches carry a margin that can fail.
 let vgs_on_p1 = v(xamp.gp1) - v(xamp.inp)
 let vth_on_p1 = @m.xamp.xchv.xmp1.msky130_fd_pr__nfet_g5v0d10v5[vth]
 let vgs_on_n1 = v(xamp.gn1) - v(xamp.inn)
 let vth_on_n1 = @m.xamp.xchv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
-let vgs_off_p2 = v(xamp.gp2) - v(xamp.inp)
-let vgs_off_n2 = v(xamp.gn2) - v(xamp.inn)
-let vgs_off_r = v(xamp.gr) - v(xamp.inn)
-print vgs_on_p1 vth_on_p1 vgs_on_n1 vth_on_n1 vgs_off_p2 vgs_off_n2 vgs_off_r > op.txt
+let out_diff = v(dop) - v(don)
+print vgs_on_p1 vth_on_p1 vgs_on_n1 vth_on_n1 > op.txt
+print out_diff > dc.txt
 
 set wr_singlescale
 set wr_vecnames
 
 * differential loop
 ac dec 20 10 100meg
-let t = -(v(aop) - v(aon)) / (v(afp) - v(afn))
+let tv = -(v(jop) - v(jon)) / (v(mfp) - v(mfn))
+alter vxp acmag = 0
+alter vxn acmag = 0
+alter ixp acmag = 0.5
+alter ixn acmag = 0.5
+alter @ixn[acphase] = 180
+ac dec 20 10 100meg
+let ti = -(i(vdp) - i(vdn)) / (i(vlp) - i(vln))
+let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let tre = real(t)
 let tim = imag(t)
 wrdata loop_diff.dat tre tim
+alter ixp acmag = 0
+alter ixn acmag = 0
 
 * output CM loop
-alter vxp acmag = 0
-alter vxn acmag = 0
 alter vxc acmag = 1
 ac dec 20 10 100meg
-let t = -v(acmod) / v(acmol)
+let tv = -v(jcmo) / v(mcmo)
+alter vxc acmag = 0
+alter ixc acmag = 1
+ac dec 20 10 100meg
+let ti = -i(vdc) / i(vlc)
+let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
 let tre = real(t)
 let tim = imag(t)
 wrdata loop_cm.dat tre tim
+alter ixc acmag = 0
 
 * first-stage CM loop
-alter vxc acmag = 0
 alter vx1 acmag = 1
 ac dec 20 10 100meg
-let t = -v(acm1d) / v(acm1l)
+let tv = -v(jcm1) / v(mcm1)
+alter vx1 acmag = 0
+alter ix1 acmag = 1
+ac dec 20 10 100meg
+let ti = -i(vd1) / i(vl1)
+let t = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)
 let tre = real(t)
 let tim = imag(t)
 wrdata loop_cm1.dat tre tim

@@ -9,8 +9,8 @@ xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt
 .param vcm=2.5
 .param vstep=20m
 .param t_release=2u
-.param t_step=60u
-.param t_stop=90u
+.param t_step=105u
+.param t_stop=155u
 
 Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     pwl(0 {vcm} {t_step} {vcm} {t_step+100n} {vcm+vstep/2})
@@ -22,7 +22,6 @@ Vinn   inns  0     pwl(0 {vcm} {t_step} {vcm} {t_step+100n} {vcm-vstep/2})
 set wr_singlescale
 set wr_vecnames
 run
-linearize v(outp) v(outn) v(ready)
 let vout = v(outp) - v(outn)
 wrdata typ.dat vout v(ready)
 .endc

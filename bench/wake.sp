@@ -15,18 +15,22 @@ Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     {vcm+vin/2}
 Vinn   inns  0     {vcm-vin/2}
 
+.save v(xdut.rst_bias) v(xdut.xcore.rst)
 .tran 100n {t_stop}
 
+* Raw points, no linearize: the supply current is mostly nanosecond edges,
+* and the chopping spikes would alias into the period means.
 .control
 set wr_singlescale
 set wr_vecnames
 run
-linearize v(outp) v(outn) v(ready) i(vidd) i(vib) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 let vout = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2
 let isup = i(vidd) + i(vib)
 let vgdiff = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
-wrdata wake.dat vout vocm v(ready) isup vgdiff
+let rst_bias = v(xdut.rst_bias)
+let rst = v(xdut.xcore.rst)
+wrdata wake.dat vout vocm v(ready) isup vgdiff rst_bias rst
 .endc
 
 .end

@@ -214,6 +214,7 @@ proc measure::crossing {t y level direction after} {
 # Settling of the running mean over one chopping period. The mean is taken over
 # [t - period/2, t + period/2] on a grid of `step`; returns the first grid time
 # after which every mean stays within `tolerance` of `final`, counted from `start`.
+# The means of at least one whole period before the last must agree too.
 proc measure::settling {t y start stop period final tolerance {step 0}} {
     if {$step <= 0} {
         set step [expr {$period / 20.0}]
@@ -235,7 +236,8 @@ proc measure::settling {t y start stop period final tolerance {step 0}} {
             set settled $centre
         }
     }
-    if {$settled eq ""} {
+    # A trace that only meets `final` in its own last period never settled.
+    if {$settled eq "" || $settled > $stop - 1.5 * $period} {
         error "measure: never settled within $tolerance of $final"
     }
     return [expr {$settled - $start}]
@@ -258,6 +260,58 @@ proc measure::tone {t y frequency from to} {
 }
 
 # --------------------------------------------------------------------------
+# Settled state
+# --------------------------------------------------------------------------
+
+# Latest time `origin + k * period` (k >= 1) that is not after `limit`.
+proc measure::aligned_end {origin period limit} {
+    set count [expr {int(floor(($limit - $origin) / $period + 1e-9))}]
+    if {$count < 1} {
+        error "measure: no whole period between $origin and $limit"
+    }
+    return [expr {$origin + $count * $period}]
+}
+
+# Mean of the period that ends at `end`, once it agrees with the period before
+# within `tolerance`. A plateau that still moves is an error, never a figure.
+proc measure::plateau {t y end period tolerance {area {}}} {
+    if {$area eq ""} {
+        set area [integral $t $y]
+    }
+    set last [mean $t $y [expr {$end - $period}] $end $area]
+    set before [mean $t $y [expr {$end - 2.0 * $period}] [expr {$end - $period}] $area]
+    if {abs($last - $before) > $tolerance} {
+        error [format "measure: plateau ending at %.6g s still moves by %.4g (tolerance %.4g)" \
+            $end [expr {$last - $before}] $tolerance]
+    }
+    return $last
+}
+
+# Peak of the pattern of the first two chopping harmonics over [from, to],
+# taken as the sum of their amplitudes.
+proc measure::ripple_peak {t y frequency from to} {
+    return [expr {[tone $t $y $frequency $from $to] + [tone $t $y [expr {2.0 * $frequency}] $from $to]}]
+}
+
+# Time at which a logic level rises after `after` and then stays high to the end.
+proc measure::rises_once {t y level after} {
+    set time [crossing $t $y $level rise $after]
+    if {![catch {crossing $t $y $level fall $time}]} {
+        error "measure: the level rises at $time and falls again"
+    }
+    return $time
+}
+
+# Time at which a reset falls after `after`; a second rise later is an error.
+proc measure::single_release {t y level after} {
+    set time [crossing $t $y $level fall $after]
+    if {![catch {crossing $t $y $level rise $time} again]} {
+        error "measure: a second reset rises at $again"
+    }
+    return $time
+}
+
+# --------------------------------------------------------------------------
 # Output
 # --------------------------------------------------------------------------
 
@@ -271,7 +325,8 @@ proc measure::figure {name value {format %.6g}} {
 
 # Phase margin of a loop gain given as lists of frequency, real and imaginary
 # parts of T (negative feedback: T is positive and real at low frequency).
-# Returns {margin_deg crossover_hz}.
+# Returns {margin_deg crossover_hz}; a gain that rises above 1 again after
+# the crossover is an error.
 proc measure::phase_margin {frequency real imaginary} {
     set pi [expr {acos(-1)}]
     set previous_magnitude {}
@@ -291,18 +346,28 @@ proc measure::phase_margin {frequency real imaginary} {
             set delta [expr {$delta - 360.0 * round($delta / 360.0)}]
             set unwrapped [expr {$unwrapped + $delta}]
         }
-        if {$previous_magnitude ne "" && $previous_magnitude >= 1.0 && $magnitude < 1.0} {
+        if {[info exists crossover]} {
+            if {$magnitude >= 1.0} {
+                error "measure: loop gain returns above 1 at $f Hz, after the crossover at $crossover Hz"
+            }
+        } elseif {$previous_magnitude ne "" && $previous_magnitude >= 1.0 && $magnitude < 1.0} {
             set share [expr {log($previous_magnitude) / (log($previous_magnitude) - log($magnitude))}]
             set crossover [expr {exp(log($previous_frequency) + $share * (log($f) - log($previous_frequency)))}]
             set phase_at [expr {$previous_unwrapped + $share * ($unwrapped - $previous_unwrapped)}]
-            return [list [expr {180.0 + $phase_at}] $crossover]
+            set margin [expr {180.0 + $phase_at}]
         }
         set previous_magnitude $magnitude
         set previous_phase $phase
         set previous_unwrapped $unwrapped
         set previous_frequency $f
     }
-    error "measure: loop gain never falls below 1"
+    if {![info exists crossover]} {
+        error "measure: loop gain never falls below 1"
+    }
+    if {$margin > 180.0} {
+        error "measure: the phase at the crossover lies above the phase at DC, so the loop is not the one probed"
+    }
+    return [list $margin $crossover]
 }
 
 # RMS mean of a noise density over [low, high], by power.

@@ -10,6 +10,7 @@ if {$run eq ""} {
 }
 
 measure::figure switch_margin_mv [expr {1e3 * [measure::switch_margin [measure::read_values [file join $run op.txt]]]}]
+measure::figure out_diff_mv [expr {1e3 * [dict get [measure::read_values [file join $run dc.txt]] out_diff]}]
 
 foreach {loop frequency file} {
     pm_deg       f_khz       loop_diff.dat

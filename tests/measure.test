@@ -210,13 +210,13 @@ test band-short {a spectrum that ends inside the band fails} -body {
 # Switch operating points
 # --------------------------------------------------------------------------
 
-test switch-margin-on {the weakest on-switch sets the margin} -body {
-    set values [dict create vgs_on_a 1.4 vth_on_a 0.8 vgs_on_b 1.2 vth_on_b 0.8 vgs_off_c 0.0]
+test switch-margin-on {the weakest on-switch sets the margin, 0.3 V above threshold} -body {
+    set values [dict create vgs_on_a 1.4 vth_on_a 0.8 vgs_on_b 1.2 vth_on_b 0.8 vgs_off_c -0.5]
     format %.3f [measure::switch_margin $values]
 } -result 0.100
 
 test switch-margin-order {the order of the switches does not matter} -body {
-    set values [dict create vgs_off_c 0.0 vgs_on_b 1.2 vth_on_b 0.8 vgs_on_a 1.4 vth_on_a 0.8]
+    set values [dict create vgs_off_c -0.5 vgs_on_b 1.2 vth_on_b 0.8 vgs_on_a 1.4 vth_on_a 0.8]
     format %.3f [measure::switch_margin $values]
 } -result 0.100
 
@@ -268,6 +268,99 @@ test open-run-no-data {a run folder without its data file fails} -body {
     set ::argv $saved
     list $code [string match {*no data file*} $message]
 } -result {1 1}
+
+# --------------------------------------------------------------------------
+# Settled state
+# --------------------------------------------------------------------------
+
+test settling-from-start {the settling time counts from its start, not from zero} -body {
+    lassign [synth 200e-6 {$time < 20e-6 ? 0.0 : 0.6 * (1 - exp(-($time - 20e-6) / 10e-6))}] t y
+    set settled [measure::settling $t $y 20e-6 200e-6 10e-6 0.6 0.6e-3]
+    expr {$settled > 68e-6 && $settled < 72e-6}
+} -result 1
+
+test settling-last-period {a trace that meets its final value only in the last period never settled} -body {
+    lassign [synth 100e-6 {0.6 * $time / 100e-6}] t y
+    measure::settling $t $y 0 100e-6 10e-6 [measure::mean $t $y 90e-6 100e-6] 0.6e-3
+} -returnCodes error -match glob -result {*never settled*}
+
+test crossing-after {a crossing before the start time is passed over} -body {
+    lassign [synth 20e-6 {1.8 * (($time > 3e-6 && $time < 6e-6) || $time > 11e-6 ? 1 : 0)}] t y
+    format %.1f [expr {1e6 * [measure::crossing $t $y 0.9 rise 7e-6]}]
+} -result 11.0
+
+test aligned-end {whole periods are counted from the origin} -body {
+    format %.2f [expr {1e6 * [measure::aligned_end 101e-6 10e-6 157.5e-6]}]
+} -result 151.00
+
+test aligned-end-none {no whole period before the limit fails} -body {
+    measure::aligned_end 101e-6 10e-6 108e-6
+} -returnCodes error -match glob -result {*no whole period*}
+
+test plateau-settled {a settled plateau gives the mean of its last period} -body {
+    lassign [synth 60e-6 {0.25 + 0.01 * sin(2 * acos(-1) * 1e5 * $time)}] t y
+    format %.5f [measure::plateau $t $y 50e-6 10e-6 100e-6]
+} -result 0.25000
+
+test plateau-drift {a plateau that drifts by more than its tolerance fails} -body {
+    lassign [synth 60e-6 {0.25 + 20.0 * $time}] t y
+    measure::plateau $t $y 50e-6 10e-6 100e-6
+} -returnCodes error -match glob -result {*still moves*}
+
+test plateau-small-drift {a drift inside the tolerance is read} -body {
+    lassign [synth 60e-6 {0.25 + 5.0 * $time}] t y
+    format %.6f [measure::plateau $t $y 50e-6 10e-6 100e-6]
+} -result 0.250225
+
+test ripple-peak {the two chopping harmonics add by amplitude} -body {
+    lassign [synth 40e-6 {0.3 + 1e-3 * cos(2 * acos(-1) * 1e5 * $time) + 0.5e-3 * sin(4 * acos(-1) * 1e5 * $time)}] t y
+    format %.3f [expr {1e3 * [measure::ripple_peak $t $y 1e5 10e-6 30e-6]}]
+} -result 1.500
+
+test rises-once {a level that rises and stays gives its rise time} -body {
+    lassign [synth 20e-6 {$time > 12e-6 ? 1.8 : 0.0}] t y
+    format %.1f [expr {1e6 * [measure::rises_once $t $y 0.9 2e-6]}]
+} -result 12.0
+
+test rises-once-falls {a level that falls again after its rise fails} -body {
+    lassign [synth 20e-6 {$time > 12e-6 && $time < 15e-6 ? 1.8 : 0.0}] t y
+    measure::rises_once $t $y 0.9 2e-6
+} -returnCodes error -match glob -result {*falls again*}
+
+test single-release {one release gives its time} -body {
+    lassign [synth 20e-6 {$time < 8e-6 ? 1.8 : 0.0}] t y
+    format %.1f [expr {1e6 * [measure::single_release $t $y 0.9 1e-6]}]
+} -result 8.0
+
+test single-release-second {a second reset fails} -body {
+    lassign [synth 20e-6 {$time < 8e-6 || ($time > 14e-6 && $time < 16e-6) ? 1.8 : 0.0}] t y
+    measure::single_release $t $y 0.9 1e-6
+} -returnCodes error -match glob -result {*second reset*}
+
+test margin-returns {a loop gain that rises above 1 after the crossover fails} -body {
+    set frequency {}
+    set real {}
+    set imaginary {}
+    foreach f {1e2 1e3 1e4 1e5 1e6 1e7} magnitude {100 10 1.5 0.5 0.3 2.0} {
+        lappend frequency $f
+        lappend real [expr {$magnitude * cos(-1.2)}]
+        lappend imaginary [expr {$magnitude * sin(-1.2)}]
+    }
+    lset real 0 100.0
+    lset imaginary 0 0.0
+    measure::phase_margin $frequency $real $imaginary
+} -returnCodes error -match glob -result {*returns above 1*}
+
+test margin-lead {a phase that rises by more than 180 degrees before the crossover fails} -body {
+    set frequency {1e2 1e3 1e4 1e5}
+    set real {}
+    set imaginary {}
+    foreach magnitude {100 10 3 0.5} phase {0 100 200 230} {
+        lappend real [expr {$magnitude * cos($phase * acos(-1) / 180)}]
+        lappend imaginary [expr {$magnitude * sin($phase * acos(-1) / 180)}]
+    }
+    measure::phase_margin $frequency $real $imaginary
+} -returnCodes error -match glob -result {*not the one probed*}
 
 removeFile roundtrip.dat [temporaryDirectory]
 removeFile deck.sp [temporaryDirectory]
