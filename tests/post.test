@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 
 set scripts [file normalize [file join [file dirname [info script]] .. scripts]]
 set pi [expr {acos(-1)}]
+set folders {dc_empty loop_known noise_known}
 
 # --------------------------------------------------------------------------
 # Synthetic run folders
@@ -15,6 +16,7 @@ set pi [expr {acos(-1)}]
 # A run folder holds run.sp with the deck's parameters and one data table
 # whose columns are given as name {expression of $time}.
 proc make_run {name params data stop step columns} {
+    lappend ::folders $name
     set folder [file join [temporaryDirectory] $name]
     file delete -force $folder
     file mkdir $folder
@@ -243,4 +245,7 @@ test post-noise-figures {the switch noise adds by power to the floor} -body {
     list [figure $figures floor_nv %.2f] [figure $figures switch_nv %.3f] [figure $figures noise_nv %.3f]
 } -result {30.00 1.821 30.055}
 
+foreach name $folders {
+    file delete -force [file join [temporaryDirectory] $name]
+}
 cleanupTests
