@@ -59,11 +59,11 @@ C {devices/lab_pin.sym} 780 -200 0 0 {name=l26 lab=enb}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l27 lab=vdd_sw}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l28 lab=VDD}
 T {header, hvt, few mV drop at 2 uA} 840 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=R1 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=R1 L=240 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l29 lab=vdd_sw}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l30 lab=srep}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l31 lab=VSS}
-T {200 k at 1 uA, the tail headroom 0.2 V} 820 10 0 0 0.2 0.2 {}
+T {240 k at 1 uA, 0.24 V of tail headroom holds Gm1 over vref +- 0.15 V} 820 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M8 W=20 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 1 {name=l32 lab=srep}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l33 lab=vref}

@@ -5,16 +5,15 @@
 * Supplies and bias
 * --------------------------------------------------------------------------
 vdd   vdd  0 {vdd}
-iibo  ibo  0 1u
-vcms  vcms 0 {vdd/2}
-rcm   vcms vcm 10k
 ven   en   0 {vdd}
 venb  enb  0 0
 
-* Vref from a pair-finger replica with 0.2 V left for the tail
-vsr   vsr  0 {vdd-0.2}
-xrep  vref vref vsr vsr sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-iref  vref 0 1u
+* bias block fed from a bench mirror, reference on its own supply
+vbref vbref 0 {vdd}
+iref  bref  0 1u
+xmbr  bref  bref vbref vbref sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+xmbo  ibias bref vdd   vdd   sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+xbias ibias en enb vref vcm ibo ibp vdd 0 bias
 
 * --------------------------------------------------------------------------
 * Differential input around Vref
@@ -38,20 +37,35 @@ cshp  xsp 0 1
 cshn  xsn 0 1
 
 .control
-ac dec 10 10 100k
-let gdiff = abs(i(vsp)-i(vsn))
-meas ac gm find gdiff at=1k
-let gm1_us = gm*1e6
-print gm1_us
+* Gm1 over the input common mode, Vref - 0.15 V to Vref + 0.15 V
+let gm_all = vector(5)
+let offsets = vector(5) * 0.075 - 0.15
+let index = 0
+while index < 5
+  let dv = offsets[index]
+  alter vinp dc = $&dv
+  alter vinn dc = $&dv
+  ac dec 10 10 100k
+  let gdiff = abs(i(vsp)-i(vsn))
+  meas ac gm_point find gdiff at=1k
+  let gm_all[index] = gm_point * 1e6
+  let index = index + 1
+end
+let gm1_us = vecmin(gm_all)
+let gm1_low_us = gm_all[0]
+let gm1_mid_us = gm_all[2]
+let gm1_high_us = gm_all[4]
+print gm1_us gm1_low_us gm1_mid_us gm1_high_us
 
-* stage-1 voltage gain with open outputs
+* stage-1 voltage gain with open outputs, at Vref
+alter vinp dc = 0
+alter vinn dc = 0
 alter cshp 1f
 alter cshn 1f
 ac dec 10 10 100k
 let a1 = abs(v(d1p)-v(d1n))
 meas ac a1lf find a1 at=10
 let a1_db = db(a1lf)
-let r1_meg = a1lf/ac1.gm*1e-6
-print a1_db r1_meg
+print a1_db
 .endc
 .end
