@@ -13,7 +13,7 @@ LEAVES     := chop_hv cap_bridge pseudo_res ota_pair ota_stage1 chop_lv \
               ota_stage2 ota_out ota_cmfb rrl bias clk_drv
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist seq build typ wake sim tcltest signoff test clean
+.PHONY: all netlist seq build typ wake sim mc tcltest signoff test clean
 
 all: build
 
@@ -60,6 +60,11 @@ wake: build
 
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# 30 mismatch draws of dc at tt and 2.5 V, beyond the five of CI
+mc: build
+	signoff sim $(CONFIG) dc --corner tt --samples 30 --seed 6 --at vcm=2.5 --out runs/mc | tee runs/mc.log
+	tclsh scripts/record_mc.tcl runs/mc/spec/values.csv doc/mc_record.rst
 
 # --------------------------------------------------------------------------
 # Tests and sign-off
