@@ -63,6 +63,7 @@ sim: build
 
 # 30 mismatch draws of dc at tt and 2.5 V, beyond the five of CI
 mc: build
+	@mkdir -p runs
 	signoff sim $(CONFIG) dc --corner tt --samples 30 --seed 6 --at vcm=2.5 --out runs/mc | tee runs/mc.log
 	tclsh scripts/record_mc.tcl runs/mc/spec/values.csv doc/mc_record.rst
 
