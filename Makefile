@@ -10,10 +10,10 @@ CONFIG     := signoff/crux_shunt.toml
 CORNER     ?= tt
 
 LEAVES     := chop_hv cap_bridge pseudo_res ota_pair ota_stage1 chop_lv \
-              ota_stage2 ota_out ota_cmfb rrl bias clk_drv
+              ota_stage2 ota_out ota_cmfb rrl bias clk_drv crux_front
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist seq build typ wake sim tcltest signoff test clean
+.PHONY: all netlist seq build layout picture typ wake sim tcltest signoff test clean
 
 all: build
 
@@ -27,9 +27,11 @@ netlist: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	    -o build/xschem $< > build/xschem/$*.netlist.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.netlist.log; exit 1; }
+
+build/xschem/crux_front.spice: $(foreach leaf,chop_hv cap_bridge ota_pair,xschem/$(leaf).sch xschem/$(leaf).sym)
 
 # --------------------------------------------------------------------------
 # Sequencer: Yosys to kit cells, then a SPICE subcircuit
@@ -47,6 +49,26 @@ build/seq/seq.spice: build/seq/seq_gl.v scripts/gl2spice.tcl
 # the same gate netlist for d_cosim in Icarus (dc and cmrr)
 build/seq/seq_cosim.vvp: build/seq/seq_gl.v scripts/build_cosim.tcl
 	tclsh scripts/build_cosim.tcl $< $@
+
+# --------------------------------------------------------------------------
+# Drawn front end in Magic, and its picture for the documents
+# --------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/crux_front.mag
+
+build/layout/crux_front.mag: scripts/layout_front.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout_front.tcl build/layout \
+	    < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+picture: build/layout/crux_front.mag scripts/layout_picture.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout_picture.tcl build/layout \
+	    < /dev/null > build/layout/picture.log 2>&1
+	klayout -b -r scripts/render_layout.py -rd gds=build/layout/crux_front.gds \
+	    -rd png=doc/crux_front_layout.png
 
 # --------------------------------------------------------------------------
 # Benches

@@ -136,42 +136,101 @@ C {lab_pin.sym} 1080 -20 0 1 {name=l85 sig_type=std_logic lab=cn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -50 0 0 {name=CIN20 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1140 -80 0 1 {name=l86 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1140 -20 0 1 {name=l87 sig_type=std_logic lab=cn}
-T {Cfb} 0 80 0 0 0.4 0.4 {}
+T {Cfb, at the centre of the array} 0 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CFP1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 1 {name=l88 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 0 230 0 1 {name=l89 sig_type=std_logic lab=fp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 200 0 0 {name=CFN1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 170 0 1 {name=l90 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 100 230 0 1 {name=l91 sig_type=std_logic lab=fn}
-T {dummies} 300 80 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=CD1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 170 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 300 230 0 1 {name=l93 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 200 0 0 {name=CD2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 360 170 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 360 230 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 200 0 0 {name=CD3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l96 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 230 0 1 {name=l97 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 200 0 0 {name=CD4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 480 170 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 230 0 1 {name=l99 sig_type=std_logic lab=VSS}
-T {estimated wire loads} 700 80 0 0 0.4 0.4 {}
-C {capa.sym} 700 200 0 0 {name=CW1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 170 0 1 {name=l100 sig_type=std_logic lab=vgp}
-C {lab_pin.sym} 700 230 0 1 {name=l101 sig_type=std_logic lab=VSS}
-C {capa.sym} 780 200 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 780 170 0 1 {name=l102 sig_type=std_logic lab=vgn}
-C {lab_pin.sym} 780 230 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {capa.sym} 860 200 0 0 {name=CW3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 860 170 0 1 {name=l104 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 860 230 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {capa.sym} 940 200 0 0 {name=CW4 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 940 170 0 1 {name=l106 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 940 230 0 1 {name=l107 sig_type=std_logic lab=VSS}
-C {capa.sym} 1020 200 0 0 {name=CW5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1020 170 0 1 {name=l108 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 1020 230 0 1 {name=l109 sig_type=std_logic lab=VSS}
-C {capa.sym} 1100 200 0 0 {name=CW6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1100 170 0 1 {name=l110 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 1100 230 0 1 {name=l111 sig_type=std_logic lab=VSS}
+T {dummy ring, both plates on VSS} 0 340 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 460 0 0 {name=CD1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 430 0 1 {name=l100 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 490 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 460 0 0 {name=CD2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 60 430 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 60 490 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 460 0 0 {name=CD3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 120 430 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 490 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 460 0 0 {name=CD4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 180 430 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 490 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 460 0 0 {name=CD5 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 240 430 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 490 0 1 {name=l109 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 460 0 0 {name=CD6 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 430 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 490 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 460 0 0 {name=CD7 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 360 430 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 360 490 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 460 0 0 {name=CD8 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 430 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 490 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 460 0 0 {name=CD9 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 430 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 490 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 460 0 0 {name=CD10 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 540 430 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 490 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 460 0 0 {name=CD11 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 430 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 490 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 460 0 0 {name=CD12 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 660 430 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 490 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 460 0 0 {name=CD13 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 430 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 490 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 460 0 0 {name=CD14 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 780 430 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 490 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 460 0 0 {name=CD15 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 430 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 490 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 610 0 0 {name=CD16 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 580 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 640 0 1 {name=l131 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 610 0 0 {name=CD17 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 60 580 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 60 640 0 1 {name=l133 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 610 0 0 {name=CD18 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 120 580 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 640 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 610 0 0 {name=CD19 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 180 580 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 640 0 1 {name=l137 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 610 0 0 {name=CD20 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 240 580 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 640 0 1 {name=l139 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 610 0 0 {name=CD21 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 580 0 1 {name=l140 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 640 0 1 {name=l141 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 610 0 0 {name=CD22 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 360 580 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 360 640 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 610 0 0 {name=CD23 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 580 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 640 0 1 {name=l145 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 610 0 0 {name=CD24 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 580 0 1 {name=l146 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 480 640 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 610 0 0 {name=CD25 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 540 580 0 1 {name=l148 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 640 0 1 {name=l149 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 610 0 0 {name=CD26 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 580 0 1 {name=l150 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 640 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 610 0 0 {name=CD27 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 660 580 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 640 0 1 {name=l153 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 610 0 0 {name=CD28 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 580 0 1 {name=l154 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 640 0 1 {name=l155 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 610 0 0 {name=CD29 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 780 580 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 640 0 1 {name=l157 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 610 0 0 {name=CD30 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 580 0 1 {name=l158 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 640 0 1 {name=l159 sig_type=std_logic lab=VSS}
