@@ -67,8 +67,7 @@ build/layout/crux_front.mag: scripts/layout_front.tcl
 picture: build/layout/crux_front.mag scripts/layout_picture.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout_picture.tcl build/layout \
 	    < /dev/null > build/layout/picture.log 2>&1
-	klayout -b -r scripts/render_layout.py -rd gds=build/layout/crux_front.gds \
-	    -rd png=doc/crux_front_layout.png
+	$(PYTHON_EXE) scripts/render_layout.py build/layout/crux_front.gds doc/crux_front_layout.png
 
 # --------------------------------------------------------------------------
 # Benches
