@@ -58,11 +58,14 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/crux_front.mag
 
-build/layout/crux_front.mag: scripts/layout_front.tcl
+build/layout/crux_front.mag: scripts/layout_front.tcl scripts/extract_front.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout_front.tcl build/layout \
 	    < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/extract_front.tcl build/layout \
+	    < /dev/null > build/layout/extract.log 2>&1
+	@test -s build/layout/crux_front.ext.spice || { tail -20 build/layout/extract.log; exit 1; }
 
 picture: build/layout/crux_front.mag scripts/layout_picture.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout_picture.tcl build/layout \

@@ -53,9 +53,14 @@ proc stack {x y from to} {
     }
 }
 
+# port label, numbered in the order of the schematic's subcircuit line
+set port_order {INP INN h1 h2 hr hrb fp fn vgp vgn s dp dn VSS}
+
 proc tag {name layer x y} {
+    global port_order
     area [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name c $layer
+    port make [expr {[lsearch -exact $port_order $name] + 1}]
 }
 
 set devices {}
@@ -473,10 +478,11 @@ tag VSS metal5 [expr {$col_x0 - 5.0}] [expr {$vss_top - 1.5}]
 # ==========================================================================
 
 select top cell
+cd $out
 foreach name $devices {
     load $name
-    save $out/$name.mag
+    save $name.mag
 }
 load crux_front
-save $out/crux_front.mag
+save crux_front.mag
 quit -noprompt

@@ -133,10 +133,4 @@ C {sky130_fd_pr/vpp_cap.sym} 1100 250 0 0 {name=CC12 model=cap_vpp_11p5x11p7_m1m
 C {lab_pin.sym} 1100 220 0 1 {name=l97 sig_type=std_logic lab=hrb}
 C {lab_pin.sym} 1100 280 0 1 {name=l98 sig_type=std_logic lab=grb}
 C {lab_pin.sym} 1080 260 0 0 {name=l99 sig_type=std_logic lab=VSS}
-T {DNW to substrate} 0 420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/diode.sym} 0 550 0 0 {name=DP model=model__parasitic__diode_ps2dn area=900 perim=120 spiceprefix=X}
-C {lab_pin.sym} 0 580 0 1 {name=l100 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 0 520 0 1 {name=l101 sig_type=std_logic lab=INP}
-C {sky130_fd_pr/diode.sym} 200 550 0 0 {name=DN model=model__parasitic__diode_ps2dn area=1400 perim=150 spiceprefix=X}
-C {lab_pin.sym} 200 580 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 200 520 0 1 {name=l103 sig_type=std_logic lab=INN}
+T {DNW to substrate junctions are left out because the kit's Magic rules do not extract them as devices} 0 420 0 0 0.4 0.4 {}
