@@ -58,7 +58,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/crux_front.mag
 
-build/layout/crux_front.mag: scripts/layout_front.tcl scripts/extract_front.tcl
+build/layout/crux_front.mag: scripts/layout_front.tcl scripts/extract_front.tcl scripts/vg_coupling.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout_front.tcl build/layout \
 	    < /dev/null > build/layout/magic.log 2>&1
@@ -66,6 +66,7 @@ build/layout/crux_front.mag: scripts/layout_front.tcl scripts/extract_front.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/extract_front.tcl build/layout \
 	    < /dev/null > build/layout/extract.log 2>&1
 	@test -s build/layout/crux_front.ext.spice || { tail -20 build/layout/extract.log; exit 1; }
+	tclsh scripts/vg_coupling.tcl build/layout/crux_front.ext.spice
 
 picture: build/layout/crux_front.mag scripts/layout_picture.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout_picture.tcl build/layout \
