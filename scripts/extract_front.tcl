@@ -28,6 +28,11 @@ foreach instance $instances {
 
 extract do local
 extract no resistance
+
+# Skip the hierarchical corrections at the vpp cells. Their own .ext holds no
+# capacitance, so the corrections would leave the clock nets with negative
+# capacitance to VSS; the kit's vpp model carries the plates' substrate share.
+extract no adjust
 extract do aliases
 extract all
 
