@@ -2,7 +2,7 @@
 * crux_opamp.spice : three-stage nested-Miller opamp, chopped after stage 1
 * ==========================================================================
 
-.subckt crux_opamp vgp vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb en enb ibo vcm VDD VSS
+.subckt crux_opamp vgp vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm VDD VSS
 
 * stage 1, cascoded (ibo is the gate of the PMOS mirror diode in ota_stage1)
 xpair  vgp vgn s1 dp1 dn1 ota_pair
@@ -21,7 +21,7 @@ xcmfb  outp outn vcm cmo nb en VDD VSS ota_cmfb
 * CMFB, and ibr sinks 1 uA. A current sourced into d1p makes outp - outn ramp
 * down while p1 is high. The rrl sources its correction at ip to raise
 * outp - outn in phase 1, so ip goes to d1n.
-xrrl   outp outn d1n d1p p1 p1b p2 p2b rrst rrstb ibr VDD VSS rrl
+xrrl   outp outn d1n d1p p1 p1b p2 p2b rrst rrstb rs rsb ibr VDD VSS rrl
 
 .ends crux_opamp
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {==================================================
-rrl.sch : ripple-reduction loop, sense caps to Gm4
+rrl.sch : ripple-reduction loop, integrator held ahead of Gm5
 ==================================================} -600 -800 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -500 0 0 {name=p1 lab=outp}
 C {devices/iopin.sym} -600 -470 0 0 {name=p2 lab=outn}
@@ -17,9 +17,11 @@ C {devices/ipin.sym} -600 -320 0 0 {name=p7 lab=p2}
 C {devices/ipin.sym} -600 -290 0 0 {name=p8 lab=p2b}
 C {devices/ipin.sym} -600 -260 0 0 {name=p9 lab=rrst}
 C {devices/ipin.sym} -600 -230 0 0 {name=p10 lab=rrstb}
-C {devices/iopin.sym} -600 -200 0 0 {name=p11 lab=ibr}
-C {devices/iopin.sym} -600 -170 0 0 {name=p12 lab=VDD}
-C {devices/iopin.sym} -600 -140 0 0 {name=p13 lab=VSS}
+C {devices/ipin.sym} -600 -200 0 0 {name=p11 lab=rs}
+C {devices/ipin.sym} -600 -170 0 0 {name=p12 lab=rsb}
+C {devices/iopin.sym} -600 -140 0 0 {name=p13 lab=ibr}
+C {devices/iopin.sym} -600 -110 0 0 {name=p14 lab=VDD}
+C {devices/iopin.sym} -600 -80 0 0 {name=p15 lab=VSS}
 
 T {bias} 0 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -600 0 0 {name=MPD W=8 L=2 nf=8 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
@@ -52,6 +54,17 @@ C {devices/lab_pin.sym} 380 -460 0 0 {name=l18 lab=vbc}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 420 -460 0 1 {name=l20 lab=VSS}
 T {L 16 puts vbc 0.27 V above vcmr, xa sits near 0.24 V} 360 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -600 0 0 {name=MPVC W=0.42 L=8 nf=1 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -630 0 1 {name=l300 lab=VDD}
+C {devices/lab_pin.sym} 580 -600 0 0 {name=l301 lab=vpc}
+C {devices/lab_pin.sym} 620 -570 0 1 {name=l302 lab=vpc}
+C {devices/lab_pin.sym} 620 -600 0 1 {name=l303 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -460 0 0 {name=MNVC W=2 L=2 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -490 0 1 {name=l304 lab=vpc}
+C {devices/lab_pin.sym} 580 -460 0 0 {name=l305 lab=vcmr}
+C {devices/lab_pin.sym} 620 -430 0 1 {name=l306 lab=VSS}
+C {devices/lab_pin.sym} 620 -460 0 1 {name=l307 lab=VSS}
+T {weak diode, vpc sits about 0.3 V below a Gm5 source gate} 560 -400 0 0 0.2 0.2 {}
 
 T {sense capacitors} 700 -720 0 0 0.3 0.3 {}
 T {Cs 0.82 pF per side} 700 -690 0 0 0.2 0.2 {}
@@ -168,7 +181,7 @@ C {devices/lab_pin.sym} 1000 -190 0 1 {name=l83 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -220 0 0 {name=CI2 model=cap_mim_m3_1 W=38 L=38 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -250 0 1 {name=l84 lab=yb}
 C {devices/lab_pin.sym} 1100 -190 0 1 {name=l85 lab=VSS}
-T {Cint 5.8 pF per side, with Gm4 and Cs sets the 14 us time constant} 1000 -160 0 0 0.2 0.2 {}
+T {Cint 5.8 pF per side, with Gm5 and Cs sets the time constant} 1000 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -40 0 0 {name=MRS W=1 L=0.5 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l86 lab=ya}
 C {devices/lab_pin.sym} 980 -40 0 0 {name=l87 lab=rrst}
@@ -211,35 +224,46 @@ C {devices/lab_pin.sym} 320 630 0 1 {name=l112 lab=VSS}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l113 lab=VSS}
 T {tail 0.5 uA} 340 620 0 0 0.2 0.2 {}
 
-T {Gm4} 700 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 280 0 0 {name=MCMA W=6 L=2 nf=6 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+T {Gm5} 700 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 280 0 0 {name=MCMA W=12 L=2 nf=12 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 250 0 1 {name=l114 lab=VDD}
 C {devices/lab_pin.sym} 680 280 0 0 {name=l115 lab=ibr}
-C {devices/lab_pin.sym} 720 310 0 1 {name=l116 lab=ip}
+C {devices/lab_pin.sym} 720 310 0 1 {name=l116 lab=ja}
 C {devices/lab_pin.sym} 720 280 0 1 {name=l117 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 280 0 0 {name=MCMB W=6 L=2 nf=6 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 280 0 0 {name=MCMB W=12 L=2 nf=12 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 250 0 1 {name=l118 lab=VDD}
 C {devices/lab_pin.sym} 880 280 0 0 {name=l119 lab=ibr}
-C {devices/lab_pin.sym} 920 310 0 1 {name=l120 lab=in}
+C {devices/lab_pin.sym} 920 310 0 1 {name=l120 lab=jb}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l121 lab=VDD}
-T {0.75 uA per side, half the tail} 940 270 0 0 0.2 0.2 {}
+T {1.5 uA per side, one tail each} 940 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 440 0 0 {name=M4A W=16 L=1 nf=4 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 410 0 1 {name=l122 lab=ip}
-C {devices/lab_pin.sym} 680 440 0 0 {name=l123 lab=ya}
-C {devices/lab_pin.sym} 720 470 0 1 {name=l124 lab=s4}
+C {devices/lab_pin.sym} 720 410 0 1 {name=l122 lab=ka}
+C {devices/lab_pin.sym} 680 440 0 0 {name=l123 lab=ga}
+C {devices/lab_pin.sym} 720 470 0 1 {name=l124 lab=s4a}
 C {devices/lab_pin.sym} 720 440 0 1 {name=l125 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 440 0 0 {name=M4B W=16 L=1 nf=4 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 410 0 1 {name=l126 lab=in}
-C {devices/lab_pin.sym} 880 440 0 0 {name=l127 lab=yb}
-C {devices/lab_pin.sym} 920 470 0 1 {name=l128 lab=s4}
+C {devices/lab_pin.sym} 920 410 0 1 {name=l126 lab=kb}
+C {devices/lab_pin.sym} 880 440 0 0 {name=l127 lab=gb}
+C {devices/lab_pin.sym} 920 470 0 1 {name=l128 lab=s4b}
 C {devices/lab_pin.sym} 920 440 0 1 {name=l129 lab=VSS}
-T {Gm4 about 17 uS, doubled to halve Vint and the integrator leak} 940 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN4T W=12 L=2 nf=6 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l130 lab=s4}
+T {Gm5 about 14 uS} 940 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN4TA W=12 L=2 nf=6 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l130 lab=s4a}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l131 lab=vcmr}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l132 lab=VSS}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l133 lab=VSS}
-T {tail 1.5 uA, 5x the full 300 nA correction} 840 620 0 0 0.2 0.2 {}
+T {tails 1.5 uA each} 840 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MN4TB W=12 L=2 nf=6 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 570 0 1 {name=l320 lab=s4b}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l321 lab=vcmr}
+C {devices/lab_pin.sym} 1020 630 0 1 {name=l322 lab=VSS}
+C {devices/lab_pin.sym} 1020 600 0 1 {name=l323 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 700 0 0 {name=RDG L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 670 0 1 {name=l324 lab=s4a}
+C {devices/lab_pin.sym} 900 730 0 1 {name=l325 lab=s4b}
+C {devices/lab_pin.sym} 880 700 0 0 {name=l326 lab=VSS}
+T {Degeneration widens the Gm5 input range to take the step that a full-scale} 840 760 0 0 0.2 0.2 {}
+T {swing puts on Cint. Split tails keep the pair sources apart.} 840 775 0 0 0.2 0.2 {}
 
 T {estimated wire loads} 1200 180 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1200 280 0 0 {name=Cw_xa m=1 value=5f footprint=1206 device="wire estimate"}
@@ -254,4 +278,114 @@ C {devices/lab_pin.sym} 1360 310 0 1 {name=l139 lab=VSS}
 C {devices/capa.sym} 1440 280 0 0 {name=Cw_yb m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1440 250 0 1 {name=l140 lab=yb}
 C {devices/lab_pin.sym} 1440 310 0 1 {name=l141 lab=VSS}
-T {wire estimate, sense nodes and Gm4 gates} 1200 340 0 0 0.2 0.2 {}
+T {wire estimate, sense, integrator and hold nodes} 1200 340 0 0 0.2 0.2 {}
+
+T {sample and hold} 1600 -340 0 0 0.3 0.3 {}
+T {The master tracks ya and yb while rs is high and passes its sample to the slave} 1600 -320 0 0 0.2 0.2 {}
+T {while rs is low. Gm5 therefore sees one value from one mid half-period to the next,} 1600 -305 0 0 0.2 0.2 {}
+T {half of it in each CH_out phase, and the integrator triangle cancels.} 1600 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=MSNA W=1 L=0.15 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -230 0 1 {name=l200 lab=ya}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l201 lab=rs}
+C {devices/lab_pin.sym} 1620 -170 0 1 {name=l202 lab=ha}
+C {devices/lab_pin.sym} 1620 -200 0 1 {name=l203 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 -200 0 0 {name=MSPA W=1 L=0.15 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1770 -230 0 1 {name=l204 lab=ha}
+C {devices/lab_pin.sym} 1730 -200 0 0 {name=l205 lab=rsb}
+C {devices/lab_pin.sym} 1770 -170 0 1 {name=l206 lab=ya}
+C {devices/lab_pin.sym} 1770 -200 0 1 {name=l207 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -200 0 0 {name=MSNB W=1 L=0.15 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -230 0 1 {name=l208 lab=yb}
+C {devices/lab_pin.sym} 1880 -200 0 0 {name=l209 lab=rs}
+C {devices/lab_pin.sym} 1920 -170 0 1 {name=l210 lab=hb}
+C {devices/lab_pin.sym} 1920 -200 0 1 {name=l211 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2050 -200 0 0 {name=MSPB W=1 L=0.15 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2070 -230 0 1 {name=l212 lab=hb}
+C {devices/lab_pin.sym} 2030 -200 0 0 {name=l213 lab=rsb}
+C {devices/lab_pin.sym} 2070 -170 0 1 {name=l214 lab=yb}
+C {devices/lab_pin.sym} 2070 -200 0 1 {name=l215 lab=VDD}
+T {master switches, minimum length for low charge} 1600 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -60 0 0 {name=CHA1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 -90 0 1 {name=l216 lab=ha}
+C {devices/lab_pin.sym} 1600 -30 0 1 {name=l217 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -60 0 0 {name=CHB1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -90 0 1 {name=l218 lab=hb}
+C {devices/lab_pin.sym} 1900 -30 0 1 {name=l219 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -60 0 0 {name=CHA2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 -90 0 1 {name=l220 lab=ha}
+C {devices/lab_pin.sym} 1680 -30 0 1 {name=l221 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -60 0 0 {name=CHB2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 -90 0 1 {name=l222 lab=hb}
+C {devices/lab_pin.sym} 1980 -30 0 1 {name=l223 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -60 0 0 {name=CHA3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 -90 0 1 {name=l224 lab=ha}
+C {devices/lab_pin.sym} 1760 -30 0 1 {name=l225 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 -60 0 0 {name=CHB3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 -90 0 1 {name=l226 lab=hb}
+C {devices/lab_pin.sym} 2060 -30 0 1 {name=l227 lab=VSS}
+T {master 0.62 pF, 11 % of Cint, so its kick on reconnecting stays small} 1600 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MTNA W=1 L=0.15 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 70 0 1 {name=l228 lab=ha}
+C {devices/lab_pin.sym} 1580 100 0 0 {name=l229 lab=rsb}
+C {devices/lab_pin.sym} 1620 130 0 1 {name=l230 lab=ga}
+C {devices/lab_pin.sym} 1620 100 0 1 {name=l231 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 100 0 0 {name=MTPA W=1 L=0.15 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1770 70 0 1 {name=l232 lab=ga}
+C {devices/lab_pin.sym} 1730 100 0 0 {name=l233 lab=rs}
+C {devices/lab_pin.sym} 1770 130 0 1 {name=l234 lab=ha}
+C {devices/lab_pin.sym} 1770 100 0 1 {name=l235 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 100 0 0 {name=MTNB W=1 L=0.15 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 70 0 1 {name=l236 lab=hb}
+C {devices/lab_pin.sym} 1880 100 0 0 {name=l237 lab=rsb}
+C {devices/lab_pin.sym} 1920 130 0 1 {name=l238 lab=gb}
+C {devices/lab_pin.sym} 1920 100 0 1 {name=l239 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2050 100 0 0 {name=MTPB W=1 L=0.15 nf=1 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2070 70 0 1 {name=l240 lab=gb}
+C {devices/lab_pin.sym} 2030 100 0 0 {name=l241 lab=rs}
+C {devices/lab_pin.sym} 2070 130 0 1 {name=l242 lab=hb}
+C {devices/lab_pin.sym} 2070 100 0 1 {name=l243 lab=VDD}
+T {Near 0.55 V the NMOS conducts only above about 1.1 V of gate, so the master} 1600 160 0 0 0.2 0.2 {}
+T {opens before the slave closes even with rs and rsb crossing at mid-supply.} 1600 175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 260 0 0 {name=CGA model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 230 0 1 {name=l244 lab=ga}
+C {devices/lab_pin.sym} 1600 290 0 1 {name=l245 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 260 0 0 {name=CGB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 230 0 1 {name=l246 lab=gb}
+C {devices/lab_pin.sym} 1900 290 0 1 {name=l247 lab=VSS}
+T {slave 0.21 pF plus the Gm5 gates} 1600 320 0 0 0.2 0.2 {}
+
+T {Gm5 cascodes} 1600 420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 520 0 0 {name=MKPA W=4 L=1 nf=2 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 490 0 1 {name=l248 lab=ja}
+C {devices/lab_pin.sym} 1580 520 0 0 {name=l249 lab=vpc}
+C {devices/lab_pin.sym} 1620 550 0 1 {name=l250 lab=ip}
+C {devices/lab_pin.sym} 1620 520 0 1 {name=l251 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 520 0 0 {name=MKPB W=4 L=1 nf=2 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 490 0 1 {name=l252 lab=jb}
+C {devices/lab_pin.sym} 1780 520 0 0 {name=l253 lab=vpc}
+C {devices/lab_pin.sym} 1820 550 0 1 {name=l254 lab=in}
+C {devices/lab_pin.sym} 1820 520 0 1 {name=l255 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 680 0 0 {name=MKNA W=8 L=1 nf=2 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 650 0 1 {name=l256 lab=ip}
+C {devices/lab_pin.sym} 1580 680 0 0 {name=l257 lab=vbc}
+C {devices/lab_pin.sym} 1620 710 0 1 {name=l258 lab=ka}
+C {devices/lab_pin.sym} 1620 680 0 1 {name=l259 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 680 0 0 {name=MKNB W=8 L=1 nf=2 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 650 0 1 {name=l260 lab=in}
+C {devices/lab_pin.sym} 1780 680 0 0 {name=l261 lab=vbc}
+C {devices/lab_pin.sym} 1820 710 0 1 {name=l262 lab=kb}
+C {devices/lab_pin.sym} 1820 680 0 1 {name=l263 lab=VSS}
+T {Uncascoded, Gm5 loaded the stage-1 outputs down to 57 dB of gain.} 1600 740 0 0 0.2 0.2 {}
+T {lvt leaves the Gm5 drains above s4 with vbc as gate} 1600 755 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1520 280 0 0 {name=Cw_ha m=1 value=10f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1520 250 0 1 {name=l264 lab=ha}
+C {devices/lab_pin.sym} 1520 310 0 1 {name=l265 lab=VSS}
+C {devices/capa.sym} 1520 380 0 0 {name=Cw_hb m=1 value=10f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1520 350 0 1 {name=l266 lab=hb}
+C {devices/lab_pin.sym} 1520 410 0 1 {name=l267 lab=VSS}
+C {devices/capa.sym} 2200 260 0 0 {name=Cw_ga m=1 value=10f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 2200 230 0 1 {name=l268 lab=ga}
+C {devices/lab_pin.sym} 2200 290 0 1 {name=l269 lab=VSS}
+C {devices/capa.sym} 2280 260 0 0 {name=Cw_gb m=1 value=10f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 2280 230 0 1 {name=l270 lab=gb}
+C {devices/lab_pin.sym} 2280 290 0 1 {name=l271 lab=VSS}

@@ -3,7 +3,7 @@
 
 .include ../../spice/crux_opamp.spice
 
-.param vos=1m rrlon=1 tno=5n
+.param vos=1m rrlon=1 tno=5n sh=1 didrrl=0
 .param vincm={vdd/2}
 
 * --------------------------------------------------------------------------
@@ -58,6 +58,16 @@ rg1   g1s  g1  100
 rg1b  g1bs g1b 100
 
 * --------------------------------------------------------------------------
+* Hold strobe, tracking from 5/8 to 20/8 us after each phase edge
+* --------------------------------------------------------------------------
+* With sh = 0 both rs and rsb stay high, the hold is transparent and Gm5
+* follows the integrator as in the circuit without the hold.
+vst   sts  0 pulse({vdd*(1-sh)} {vdd} 3.125u 1n 1n 1.874u 5u)
+vstb  stbs 0 pulse({vdd} {vdd*(1-sh)} 3.125u 1n 1n 1.874u 5u)
+rstr  sts  rs  100
+rstrb stbs rsb 100
+
+* --------------------------------------------------------------------------
 * Input, choppers, bridge and bias of the virtual grounds
 * --------------------------------------------------------------------------
 vinp  inps 0 {vincm}
@@ -73,7 +83,10 @@ xchfb outn outp fp fn g1 g1b p2 p2b rst rstb vcm vdd 0 chop_lv
 * Opamp with its pair offset, and loads
 * --------------------------------------------------------------------------
 vosp  vgp vgpo dc {vos}
-xamp  vgpo vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb en enb ibo vcm vdd 0 crux_opamp
+xamp  vgpo vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm vdd 0 crux_opamp
+
+* RRL source and sink mismatch, added to the side-a source
+imm   vdd  xamp.xrrl.wa dc {didrrl}
 clp   outp 0 20p
 cln   outn 0 20p
 
@@ -169,9 +182,9 @@ while n < nper
   end
   let n = n + 1
 end
-let tau_us = 1e6 * t_e
+let t_e_us = 1e6 * t_e
 let settle_us = 1e6 * t_s
-echo "tau_us = $&tau_us"
+echo "t_e_us = $&t_e_us"
 echo "settle_us = $&settle_us"
 
 * largest ripple of the opposite sign, so a ringing loop shows
@@ -185,5 +198,25 @@ let vint_mv = 1e3 * mean(vint[130u/dt, 150u/dt - 1])
 echo "offset_uv = $&offset_uv"
 echo "rrl_residue_uv = $&rrl_residue_uv"
 echo "vint_mv = $&vint_mv"
+
+* --------------------------------------------------------------------------
+* 48 nA of source and sink mismatch, hold bypassed and then strobed
+* --------------------------------------------------------------------------
+alterparam didrrl=48n
+alterparam sh=0
+reset
+tran 10n 150u 0 50n
+let vdo = v(outp) - v(outn)
+meas tran vmm_open avg vdo from=130u to=150u
+let offset_mm_open_uv = 1e6 * vmm_open / 20
+echo "offset_mm_open_uv = $&offset_mm_open_uv"
+
+alterparam sh=1
+reset
+tran 10n 150u 0 50n
+let vdo = v(outp) - v(outn)
+meas tran vmm_held avg vdo from=130u to=150u
+let offset_mm_held_uv = 1e6 * vmm_held / 20
+echo "offset_mm_held_uv = $&offset_mm_held_uv"
 .endc
 .end

@@ -28,6 +28,14 @@ vrs  rrs  0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
 vrsb rrsb 0 pwl(0 0 10u 0 10.001u {vdd})
 
 * ------------------------------------------------------------------
+* Hold strobe, tracking from 0.625 to 2.5 us after each phase edge
+* ------------------------------------------------------------------
+vst   sts   0 pulse(0 {vdd} 0.625u 1n 1n 1.874u 5u)
+vstb  stbs  0 pulse({vdd} 0 0.625u 1n 1n 1.874u 5u)
+rstr  sts   st  {rclk}
+rstrb stbs  stb {rclk}
+
+* ------------------------------------------------------------------
 * Ripple rising while p1 is high, vpp differential peak to peak
 * ------------------------------------------------------------------
 voutp outps 0 pulse({vmid-vpp/4} {vmid+vpp/4} 0 4.9995u 4.9995u 1n 10u)
@@ -36,7 +44,7 @@ routp outps outp {rout}
 routn outns outn {rout}
 vsip ip 0 {vfirst}
 vsin in 0 {vfirst}
-xdut outp outn ip in p1 p1b p2 p2b rrs rrsb ibr vdd 0 rrl
+xdut outp outn ip in p1 p1b p2 p2b rrs rrsb st stb ibr vdd 0 rrl
 
 * ------------------------------------------------------------------
 * Same loop with no ripple
@@ -44,14 +52,14 @@ xdut outp outn ip in p1 p1b p2 p2b rrs rrsb ibr vdd 0 rrl
 vzo  zo  0 {vmid}
 vzip zip 0 {vfirst}
 vzin zin 0 {vfirst}
-xzero zo zo zip zin p1 p1b p2 p2b rrs rrsb ibz vddz 0 rrl
+xzero zo zo zip zin p1 p1b p2 p2b rrs rrsb st stb ibz vddz 0 rrl
 
 * ------------------------------------------------------------------
-* Power-down: reset on, bias open, phases parked low
+* Power-down: reset on, bias open, phases and strobe parked low
 * ------------------------------------------------------------------
-xpd 0 0 0 0 0 0 0 0 vddpd 0 pib vddpd 0 rrl
+xpd 0 0 0 0 0 0 0 0 vddpd 0 0 0 pib vddpd 0 rrl
 
-.save outp outn ip in xdut.ya xdut.yb xdut.xa xdut.sa xdut.wa xdut.s4
+.save outp outn ip in xdut.ya xdut.yb xdut.ga xdut.gb xdut.xa xdut.sa xdut.wa xdut.s4a xdut.ka xdut.ja
 .save xzero.ya xzero.yb vsip#branch vsin#branch vdd#branch vddpd#branch
 
 .control
@@ -89,9 +97,9 @@ let d_iip_na = 1e9 * (a1 - a0)
 let d_iin_na = 1e9 * (b1 - b0)
 let icom_na  = (d_iin_na - d_iip_na) / 2
 let i_ip0_na = 1e9 * a0
-let gm4_us   = 1e6 * ((b2 - b0) - (a2 - a0)) / (v2 - v0)
+let gm5_us   = 1e6 * ((b2 - b0) - (a2 - a0)) / (v2 - v0)
 let sign_ok  = (d_vint_mv gt 0) * (d_iip_na lt 0) * (d_iin_na gt 0)
-print d_iip_na d_iin_na icom_na i_ip0_na gm4_us sign_ok
+print d_iip_na d_iin_na icom_na i_ip0_na gm5_us sign_ok
 
 * operating levels
 let ycm = (v(xdut.ya) + v(xdut.yb)) / 2
@@ -99,7 +107,17 @@ meas tran ycm_v avg ycm from=100u to=110u
 meas tran x_v avg v(xdut.xa) from=100u to=110u
 meas tran s_v avg v(xdut.sa) from=100u to=110u
 meas tran w_v avg v(xdut.wa) from=100u to=110u
-meas tran s4_v avg v(xdut.s4) from=100u to=110u
+meas tran s4a_v avg v(xdut.s4a) from=100u to=110u
+meas tran ka_v avg v(xdut.ka) from=100u to=110u
+meas tran ja_v avg v(xdut.ja) from=100u to=110u
+
+* held value against the integrator, one hold from 102.5 to 107.5 us
+let vheld = v(xdut.ga) - v(xdut.gb)
+meas tran tri_pp  pp vint  from=100u to=110u
+meas tran held_pp pp vheld from=102.6u to=107.4u
+let tri_mv     = 1e3 * tri_pp
+let held_pp_uv = 1e6 * held_pp
+print tri_mv held_pp_uv
 
 * supply currents
 meas tran ia avg i(vdd) from=100u to=110u
