@@ -12,7 +12,8 @@ module seq #(
     output logic rst_bias,
     output logic rst_hv,
     output logic rst_rrl,
-    output logic ready
+    output logic ready,
+    output logic smp
 );
 
     localparam int PERIOD_BITS = $clog2(N_RDY + 2);
@@ -52,6 +53,16 @@ module seq #(
         else if (period_end && !ready_next)   period <= period + 1'b1;
 
     assign ch = phase[3];
+
+    // ----------------------------------------------------------------------
+    // RRL strobe
+    // ----------------------------------------------------------------------
+
+    // High while the counter reads 1 to 3 and 9 to 11, so it falls on the
+    // edge that releases rst_bias.
+    always_ff @(posedge clk or posedge hold)
+        if (hold) smp <= 1'b0;
+        else      smp <= (phase[2:0] < 3'd3);
 
     // ----------------------------------------------------------------------
     // Reset and ready flags

@@ -4,8 +4,8 @@
 
 .subckt crux_shunt INP INN OUTP OUTN CLK PD READY IBIAS VDD VSS
 xcore INP INN OUTP OUTN CLK PD READY IBIAS VDD VSS
-+     sclk srst ch rst_bias rst_hv rst_rrl ready vddl crux_core
-xseq  sclk srst ch rst_bias rst_hv rst_rrl ready vddl VSS seq
++     sclk srst ch rst_bias rst_hv rst_rrl ready smp vddl crux_core
+xseq  sclk srst ch rst_bias rst_hv rst_rrl ready smp vddl VSS seq
 .ends crux_shunt
 
 * --------------------------------------------------------------------------
@@ -13,11 +13,11 @@ xseq  sclk srst ch rst_bias rst_hv rst_rrl ready vddl VSS seq
 * --------------------------------------------------------------------------
 
 .subckt crux_core INP INN OUTP OUTN CLK PD READY IBIAS VDD VSS
-+     sclk srst ch rst_bias rst_hv rst_rrl ready vddl
++     sclk srst ch rst_bias rst_hv rst_rrl ready smp vddl
 
 * clock drivers and isolation
-xclk  CLK PD ch rst_bias rst_hv rst_rrl ready vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
-+     h1 h2 hr hrb rst rstb rrst rrstb en enb READY VDD VSS clk_drv
+xclk  CLK PD ch rst_bias rst_hv rst_rrl ready smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
++     h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb READY VDD VSS clk_drv
 
 * references
 xbias IBIAS en enb vref vcm ibo ibp VDD VSS bias
@@ -28,7 +28,7 @@ xcap  cp cn fp fn vgp vgn VSS cap_bridge
 xpr   vgp vgn vref rst rstb ibp VDD VSS pseudo_res
 
 * opamp and feedback chopper
-xamp  vgp vgn OUTP OUTN p1 p1b p2 p2b rst rstb rrst rrstb en enb ibo vcm VDD VSS crux_opamp
+xamp  vgp vgn OUTP OUTN p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm VDD VSS crux_opamp
 xchfb OUTN OUTP fp fn g1 g1b g2 g2b rst rstb vcm VDD VSS chop_lv
 
 .ends crux_core

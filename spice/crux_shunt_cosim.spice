@@ -6,8 +6,8 @@
 
 .subckt crux_shunt_cosim INP INN OUTP OUTN CLK PD READY IBIAS VDD VSS
 xcore  INP INN OUTP OUTN CLK PD READY IBIAS VDD VSS
-+      sclk srst ch rst_bias rst_hv rst_rrl ready vddl crux_core
-xlogic sclk srst ch rst_bias rst_hv rst_rrl ready vddl VSS logic_cosim
++      sclk srst ch rst_bias rst_hv rst_rrl ready smp vddl crux_core
+xlogic sclk srst ch rst_bias rst_hv rst_rrl ready smp vddl VSS logic_cosim
 .ends crux_shunt_cosim
 
 * --------------------------------------------------------------------------
@@ -15,10 +15,10 @@ xlogic sclk srst ch rst_bias rst_hv rst_rrl ready vddl VSS logic_cosim
 * --------------------------------------------------------------------------
 
 * Same ports as the converted gate netlist, so either can sit behind clk_drv.
-.subckt logic_cosim clk rst ch rst_bias rst_hv rst_rrl ready vddl vss
+.subckt logic_cosim clk rst ch rst_bias rst_hv rst_rrl ready smp vddl vss
 
-* input load of the cells (13 flop clocks, 3 inverters)
-Cin_clk  clk  vss  23f
+* input load of the cells (14 flop clocks, 3 inverters)
+Cin_clk  clk  vss  25f
 Cin_rst  rst  vss  7f
 
 * The model keeps running while the header is off, so its outputs are
@@ -34,7 +34,7 @@ Cin_rst  rst  vss  7f
 .model logic_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/seq_cosim.vvp"] delay=0.3n
 
 asense  [clk rst vddl]  [d_clk d_rst d_awake]  logic_sense
-agates  [d_clk d_rst d_awake]  [d_ch d_rst_bias d_rst_hv d_rst_rrl d_ready]  logic_gates
-adrive  [d_ch d_rst_bias d_rst_hv d_rst_rrl d_ready]  [ch rst_bias rst_hv rst_rrl ready]  logic_drive
+agates  [d_clk d_rst d_awake]  [d_ch d_rst_bias d_rst_hv d_rst_rrl d_ready d_smp]  logic_gates
+adrive  [d_ch d_rst_bias d_rst_hv d_rst_rrl d_ready d_smp]  [ch rst_bias rst_hv rst_rrl ready smp]  logic_drive
 
 .ends logic_cosim

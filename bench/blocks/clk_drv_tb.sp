@@ -21,9 +21,9 @@ rclk clk_src clk 1k
 * Blocks
 * --------------------------------------------------------------------------
 
-xclk clk pd ch rst_bias rst_hv rst_rrl ready vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
-+    h1 h2 hr hrb rst rstb rrst rrstb en enb ready_out vdd 0 clk_drv
-xseq sclk srst ch rst_bias rst_hv rst_rrl ready vddl 0 seq
+xclk clk pd ch rst_bias rst_hv rst_rrl ready smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
++    h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb ready_out vdd 0 clk_drv
+xseq sclk srst ch rst_bias rst_hv rst_rrl ready smp vddl 0 seq
 
 * --------------------------------------------------------------------------
 * Loads
@@ -44,6 +44,10 @@ cg1  g1  0 20f
 cg1b g1b 0 20f
 cg2  g2  0 20f
 cg2b g2b 0 20f
+
+* RRL hold gates and their wiring
+crs  rs  0 10f
+crsb rsb 0 10f
 
 * reset and enable lines across the macro
 crst   rst   0 100f

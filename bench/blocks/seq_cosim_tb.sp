@@ -22,10 +22,10 @@ rclk  clk_src clk 200
 
 * The transistor cells drive clk_drv. The Icarus model reads the same
 * sclk, srst and vddl and drives loads of its own.
-xclk  clk pd ch rst_bias rst_hv rst_rrl ready vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
-+     h1 h2 hr hrb rst rstb rrst rrstb en enb ready_out vdd 0 clk_drv
-xseq  sclk srst ch rst_bias rst_hv rst_rrl ready vddl 0 seq
-xcos  sclk srst ch_m rst_bias_m rst_hv_m rst_rrl_m ready_m vddl 0 logic_cosim
+xclk  clk pd ch rst_bias rst_hv rst_rrl ready smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
++     h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb ready_out vdd 0 clk_drv
+xseq  sclk srst ch rst_bias rst_hv rst_rrl ready smp vddl 0 seq
+xcos  sclk srst ch_m rst_bias_m rst_hv_m rst_rrl_m ready_m smp_m vddl 0 logic_cosim
 
 * --------------------------------------------------------------------------
 * Loads
@@ -50,6 +50,8 @@ crrst  rrst  0 50f
 crrstb rrstb 0 50f
 cen    en    0 100f
 cenb   enb   0 100f
+crs    rs    0 10f
+crsb   rsb   0 10f
 cready ready_out 0 100f
 
 * clk_drv inputs seen by the model outputs
@@ -58,6 +60,7 @@ cm_bias  rst_bias_m 0 5f
 cm_hv    rst_hv_m   0 5f
 cm_rrl   rst_rrl_m  0 5f
 cm_ready ready_m    0 5f
+cm_smp   smp_m      0 5f
 
 .save v(vdd) v(sclk) v(srst) v(vddl) v(ch) v(rst_bias) v(rst_hv) v(rst_rrl) v(ready)
 +     v(ch_m) v(rst_bias_m) v(rst_hv_m) v(rst_rrl_m) v(ready_m)
