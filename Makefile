@@ -13,11 +13,11 @@ LEAVES     := chop_hv cap_bridge pseudo_res ota_pair ota_stage1 chop_lv \
               ota_stage2 ota_out ota_cmfb rrl bias clk_drv
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist seq build typ wake sim tcltest signoff test clean
+.PHONY: all netlist seq casecheck build typ wake sim tcltest signoff test clean
 
 all: build
 
-build: netlist seq
+build: netlist seq casecheck
 
 # --------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -47,6 +47,10 @@ build/seq/seq.spice: build/seq/seq_gl.v scripts/gl2spice.tcl
 # the same gate netlist for d_cosim in Icarus (dc and cmrr)
 build/seq/seq_cosim.vvp: build/seq/seq_gl.v scripts/build_cosim.tcl
 	tclsh scripts/build_cosim.tcl $< $@
+
+# SPICE is case-insensitive, so no two nets of one subcircuit may differ only in case.
+casecheck: netlist seq
+	tclsh scripts/check_case.tcl $(NETLISTS) build/seq/seq.spice $(wildcard spice/*.spice)
 
 # --------------------------------------------------------------------------
 # Benches

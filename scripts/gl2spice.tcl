@@ -220,6 +220,14 @@ proc gl2spice::spice_name {name} {
     return $safe
 }
 
+# A tie cell (HI and LO) may leave one of its two outputs open, and the
+# open one gets a node of its own. Any other open pin would float in SPICE.
+proc gl2spice::is_spare_tie_output {cell_ports pins port} {
+    if {"HI" ni $cell_ports || "LO" ni $cell_ports || $port ni {HI LO}} { return 0 }
+    set other [expr {$port eq "HI" ? "LO" : "HI"}]
+    return [dict exists $pins $other]
+}
+
 proc gl2spice::convert {netlist_path library_path output_path} {
     variable power_map
     variable supply_ports
@@ -257,6 +265,10 @@ proc gl2spice::convert {netlist_path library_path output_path} {
         dict set instance_names [string tolower $safe] 1
 
         set cell_ports [dict get $library $cell ports]
+        dict for {pin net} $pins {
+            if {$pin ni $cell_ports} { fail "instance $name: $cell has no pin $pin" }
+            if {[dict exists $power_map $pin]} { fail "instance $name: power pin $pin is connected in the netlist" }
+        }
         set nodes {}
         foreach port $cell_ports {
             if {[dict exists $pins $port]} {
@@ -265,14 +277,11 @@ proc gl2spice::convert {netlist_path library_path output_path} {
                 lappend nodes [dict get $names $net]
             } elseif {[dict exists $power_map $port]} {
                 lappend nodes [dict get $power_map $port]
-            } else {
-                # An unused output (LO of a tie cell) gets its own node.
+            } elseif {[is_spare_tie_output $cell_ports $pins $port]} {
                 lappend nodes "nc_[spice_name $name]_$port"
+            } else {
+                fail "instance $name: pin $port of $cell is not connected"
             }
-        }
-        dict for {pin net} $pins {
-            if {$pin ni $cell_ports} { fail "instance $name: $cell has no pin $pin" }
-            if {[dict exists $power_map $pin]} { fail "instance $name: power pin $pin is connected in the netlist" }
         }
         lappend lines "$safe [join $nodes { }] $cell"
         if {$cell ni $cells_used} { lappend cells_used $cell }

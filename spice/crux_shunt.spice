@@ -4,8 +4,8 @@
 
 .subckt crux_shunt INP INN OUTP OUTN CLK PD READY IBIAS VDD VSS
 xcore INP INN OUTP OUTN CLK PD READY IBIAS VDD VSS
-+     sclk srst ch rst_bias rst_hv rst_rrl ready smp vddl crux_core
-xseq  sclk srst ch rst_bias rst_hv rst_rrl ready smp vddl VSS seq
++     sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl crux_core
+xseq  sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl VSS seq
 .ends crux_shunt
 
 * --------------------------------------------------------------------------
@@ -13,10 +13,10 @@ xseq  sclk srst ch rst_bias rst_hv rst_rrl ready smp vddl VSS seq
 * --------------------------------------------------------------------------
 
 .subckt crux_core INP INN OUTP OUTN CLK PD READY IBIAS VDD VSS
-+     sclk srst ch rst_bias rst_hv rst_rrl ready smp vddl
++     sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl
 
 * clock drivers and isolation
-xclk  CLK PD ch rst_bias rst_hv rst_rrl ready smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
+xclk  CLK PD ch rst_bias rst_hv rst_rrl rdy smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
 +     h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb READY VDD VSS clk_drv
 
 * references

@@ -6,8 +6,8 @@
 
 .subckt crux_shunt_cosim INP INN OUTP OUTN CLK PD READY IBIAS VDD VSS
 xcore  INP INN OUTP OUTN CLK PD READY IBIAS VDD VSS
-+      sclk srst ch rst_bias rst_hv rst_rrl ready smp vddl crux_core
-xlogic sclk srst ch rst_bias rst_hv rst_rrl ready smp vddl VSS logic_cosim
++      sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl crux_core
+xlogic sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl VSS logic_cosim
 .ends crux_shunt_cosim
 
 * --------------------------------------------------------------------------

@@ -101,5 +101,13 @@ test gl2spice-2.9 {wrong argument count fails} -body {
     list $code [lindex [split $message \n] 0]
 } -match glob -result {1 {gl2spice: usage:*}}
 
+test gl2spice-2.10 {flop with an open reset pin fails} -body {
+    run_converter [list [file join $cases gl2spice_open.v]]
+} -result {1 {gl2spice: instance u_flop: pin RESET_B of sky130_fd_sc_hd__dfrtp_1 is not connected}}
+
+test gl2spice-2.11 {tie cell with both outputs open fails} -body {
+    run_converter [list -lib $cell_lib [file join $cases gl2spice_tie_open.v]]
+} -match glob -result {1 {gl2spice: instance u_tie: pin * of cell_tie is not connected}}
+
 removeDirectory gl2spice_out
 cleanupTests

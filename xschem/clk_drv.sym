@@ -19,7 +19,7 @@ B 5 -152.5 -262.5 -147.5 -257.5 {name=ch dir=in}
 B 5 -152.5 -232.5 -147.5 -227.5 {name=rst_bias dir=in}
 B 5 -152.5 -202.5 -147.5 -197.5 {name=rst_hv dir=in}
 B 5 -152.5 -172.5 -147.5 -167.5 {name=rst_rrl dir=in}
-B 5 -152.5 -142.5 -147.5 -137.5 {name=ready dir=in}
+B 5 -152.5 -142.5 -147.5 -137.5 {name=rdy dir=in}
 B 5 -152.5 -112.5 -147.5 -107.5 {name=smp dir=in}
 B 5 -152.5 -82.5 -147.5 -77.5 {name=vddl dir=inout}
 B 5 -152.5 -22.5 -147.5 -17.5 {name=sclk dir=out}
@@ -66,7 +66,7 @@ T {ch} -125 -267 0 0 0.2 0.2 {}
 T {rst_bias} -125 -237 0 0 0.2 0.2 {}
 T {rst_hv} -125 -207 0 0 0.2 0.2 {}
 T {rst_rrl} -125 -177 0 0 0.2 0.2 {}
-T {ready} -125 -147 0 0 0.2 0.2 {}
+T {rdy} -125 -147 0 0 0.2 0.2 {}
 T {smp} -125 -117 0 0 0.2 0.2 {}
 T {vddl} -125 -87 0 0 0.2 0.2 {}
 T {sclk} -125 -27 0 0 0.2 0.2 {}

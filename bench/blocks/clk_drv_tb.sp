@@ -21,9 +21,9 @@ rclk clk_src clk 1k
 * Blocks
 * --------------------------------------------------------------------------
 
-xclk clk pd ch rst_bias rst_hv rst_rrl ready smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
+xclk clk pd ch rst_bias rst_hv rst_rrl rdy smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
 +    h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb ready_out vdd 0 clk_drv
-xseq sclk srst ch rst_bias rst_hv rst_rrl ready smp vddl 0 seq
+xseq sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl 0 seq
 
 * --------------------------------------------------------------------------
 * Loads

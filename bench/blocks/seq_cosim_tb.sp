@@ -22,9 +22,9 @@ rclk  clk_src clk 200
 
 * The transistor cells drive clk_drv. The Icarus model reads the same
 * sclk, srst and vddl and drives loads of its own.
-xclk  clk pd ch rst_bias rst_hv rst_rrl ready smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
+xclk  clk pd ch rst_bias rst_hv rst_rrl rdy smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
 +     h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb ready_out vdd 0 clk_drv
-xseq  sclk srst ch rst_bias rst_hv rst_rrl ready smp vddl 0 seq
+xseq  sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl 0 seq
 xcos  sclk srst ch_m rst_bias_m rst_hv_m rst_rrl_m ready_m smp_m vddl 0 logic_cosim
 
 * --------------------------------------------------------------------------
@@ -62,7 +62,7 @@ cm_rrl   rst_rrl_m  0 5f
 cm_ready ready_m    0 5f
 cm_smp   smp_m      0 5f
 
-.save v(vdd) v(sclk) v(srst) v(vddl) v(ch) v(rst_bias) v(rst_hv) v(rst_rrl) v(ready)
+.save v(vdd) v(sclk) v(srst) v(vddl) v(ch) v(rst_bias) v(rst_hv) v(rst_rrl) v(rdy)
 +     v(ch_m) v(rst_bias_m) v(rst_hv_m) v(rst_rrl_m) v(ready_m)
 .tran 10n 30u
 
