@@ -17,7 +17,7 @@ NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
 all: build
 
-build: netlist seq casecheck
+build: netlist seq casecheck layout
 
 # --------------------------------------------------------------------------
 # Leaf netlists from xschem

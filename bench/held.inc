@@ -25,6 +25,8 @@ Vrst   rst   0     0
 Vrstb  rstb  0     {vdd}
 Vrrst  rrst  0     {vdd}
 Vrrstb rrstb 0     0
+Vrs    rs    0     {vdd}
+Vrsb   rsb   0     0
 
 * held input chopper, used for its operating point
 Vh1    h1    0     0

@@ -1,6 +1,11 @@
 * crux-shunt loop gains with the choppers held in phase 1
 
 .include ../spice/crux_opamp.spice
+* The schematic leaves of the front end, because the held chopper's gates
+* are biased from the bench and are inner nets of the drawn cell.
+.include ../build/xschem/chop_hv.spice
+.include ../build/xschem/cap_bridge.spice
+.include ../build/xschem/ota_pair.spice
 
 .param vcm=2.5
 .param vgate={0.85*vdd}
@@ -33,6 +38,8 @@ Vrst   rst   0     0
 Vrstb  rstb  0     {vdd}
 Vrrst  rrst  0     {vdd}
 Vrrstb rrstb 0     0
+Vrs    rs    0     {vdd}
+Vrsb   rsb   0     0
 
 * shunt at the common mode through 10 ohm per side
 Vinp   inps  0     {vcm}
@@ -62,7 +69,7 @@ xchv   inp inn cp cn h1 h2 hr hrb gp1 gp2 gn1 gn2 gr grb 0 chop_hv
 * bridge, bias network, opamp and feedback chopper
 xcap   cp cn fp fn vgp vgn 0 cap_bridge
 xpr    vgp vgn vref rst rstb ibp vdd 0 pseudo_res
-xamp   vgp vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb en enb ibo vcmr vdd 0
+xamp   vgp vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcmr vdd 0
 +      cmod cmol cm1d cm1l crux_opamp_open
 Coutp  outp  0     20p
 Coutn  outn  0     20p
@@ -77,7 +84,7 @@ Rdcn   fn    vgn   100G
 
 * crux_opamp with its two CM control nets brought out; keep the instances
 * in step with spice/crux_opamp.spice
-.subckt crux_opamp_open vgp vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb en enb ibo vcm VDD VSS
+.subckt crux_opamp_open vgp vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm VDD VSS
 + cmod cmol cm1d cm1l
 xpair  vgp vgn s1 dp1 dn1 ota_pair
 xs1    s1 dp1 dn1 d1p d1n cm1l ibo nb ibr en enb VDD VSS ota_stage1
@@ -85,7 +92,7 @@ xchout d1p d1n m1p m1n p1 p1b p2 p2b VSS VDD vcm VDD VSS chop_lv
 xs2    m1p m1n lp ln cm1d cmol vcm ibo nb en enb VDD VSS ota_stage2
 xout   m1p m1n lp ln outp outn rst rstb nb en enb VDD VSS ota_out
 xcmfb  outp outn vcm cmod nb en VDD VSS ota_cmfb
-xrrl   outp outn d1n d1p p1 p1b p2 p2b rrst rrstb ibr VDD VSS rrl
+xrrl   outp outn d1n d1p p1 p1b p2 p2b rrst rrstb rs rsb ibr VDD VSS rrl
 .ends crux_opamp_open
 
 * --------------------------------------------------------------------------

@@ -1,6 +1,11 @@
 * crux-shunt input noise: unchopped loop in phase 1 plus switch resistance
 
 .include ../spice/crux_opamp.spice
+* The schematic leaves of the front end, because the kit gives an on
+* g5v0d10v5 switch negative noise and the drawn cell holds the switches.
+.include ../build/xschem/chop_hv.spice
+.include ../build/xschem/cap_bridge.spice
+.include ../build/xschem/ota_pair.spice
 .include held.inc
 
 .param vcm=2.5
@@ -13,7 +18,8 @@ Rinp   inps  cp    10
 Rinn   inns  cn    10
 xcap   cp cn fp fn vgp vgn 0 cap_bridge
 xpr    vgp vgn vref rst rstb ibp vdd 0 pseudo_res
-xamp   vgp vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb en enb ibo vcmr vdd 0 crux_opamp
+xpair  vgp vgn s1 dp1 dn1 ota_pair
+xamp   s1 dp1 dn1 outp outn p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcmr vdd 0 crux_opamp
 Coutp  outp  0     20p
 Coutn  outn  0     20p
 xchfb  outn outp fp fn p1 p1b p2 p2b rst rstb vcmr vdd 0 chop_lv
@@ -26,13 +32,18 @@ Rswp   swps  inp   10
 Rswn   swns  inn   10
 xchv   inp inn swcp swcn h1 h2 hr hrb gp1 gp2 gn1 gn2 gr grb 0 chop_hv
 Vlow   swlo  0     {vcm-0.1}
+
 Rlp    swcp  swlo  100k
 Rln    swcn  swlo  100k
 
-* A shunt of 1 Tohm on every node and more Newton iterations let the
-* operating point converge at ff_hot; the shunts add well under 0.1 % of the
-* pseudo-resistor noise.
-.option rshunt=1e12 itl1=1000
+* Start the operating point with the held gates at their bias, because
+* Newton does not find it from zero.
+.nodeset v(gp1)={vcm+vgate} v(gn1)={vcm+vgate} v(grb)={vcm+vgate}
+.nodeset v(gp2)={vcm} v(gn2)={vcm} v(gr)={vcm}
+
+* More Newton iterations for the operating point; the gmin steps then find
+* it at every corner.
+.option itl1=1000
 
 .control
 op
@@ -40,12 +51,11 @@ let vgs_on_p1 = v(gp1) - v(inp)
 let vth_on_p1 = @m.xchv.xmp1.msky130_fd_pr__nfet_g5v0d10v5[vth]
 let vgs_on_n1 = v(gn1) - v(inn)
 let vth_on_n1 = @m.xchv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
-let vgs_off_p2 = v(gp2) - v(inp)
-let vgs_off_n2 = v(gn2) - v(inn)
-let vgs_off_r = v(gr) - v(inn)
 let ron_p = (v(inp) - v(swcp)) / ((v(swcp) - v(swlo)) / 100k)
 let ron_n = (v(inn) - v(swcn)) / ((v(swcn) - v(swlo)) / 100k)
-print vgs_on_p1 vth_on_p1 vgs_on_n1 vth_on_n1 vgs_off_p2 vgs_off_n2 vgs_off_r ron_p ron_n > op.txt
+* The bench sets every off gate equal to its source, so only the on
+* switches carry a margin that can fail.
+print vgs_on_p1 vth_on_p1 vgs_on_n1 vth_on_n1 ron_p ron_n > op.txt
 
 set wr_singlescale
 set wr_vecnames

@@ -2,6 +2,10 @@
 * ==========================================================================
 
 .include ../spice/crux_opamp.spice
+* The schematic leaves of the front end, because this bench needs its
+* inner nets; every transient bench of the whole amplifier uses the drawn one.
+.include ../build/xschem/cap_bridge.spice
+.include ../build/xschem/ota_pair.spice
 
 .param vos=1m tno=5n vfs=30m tplus=35u tminus=45u
 .param vincm={vdd/2} ycm=0.55
@@ -77,7 +81,8 @@ xchfb outn outp fp fn g1 g1b p2 p2b rst rstb vcm vdd 0 chop_lv
 * Opamp with its pair offset, and loads
 * --------------------------------------------------------------------------
 vosp  vgp vgpo dc {vos}
-xamp  vgpo vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm vdd 0 crux_opamp
+xpair vgpo vgn s1 dp1 dn1 ota_pair
+xamp  s1 dp1 dn1 outp outn p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm vdd 0 crux_opamp
 clp   outp 0 20p
 cln   outn 0 20p
 

@@ -2,10 +2,10 @@
 * crux_opamp.spice : three-stage nested-Miller opamp, chopped after stage 1
 * ==========================================================================
 
-.subckt crux_opamp vgp vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm VDD VSS
+.subckt crux_opamp s1 dp1 dn1 outp outn p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm VDD VSS
 
-* stage 1, cascoded (ibo is the gate of the PMOS mirror diode in ota_stage1)
-xpair  vgp vgn s1 dp1 dn1 ota_pair
+* stage 1, cascoded, behind the pair of the drawn front end (ibo is the
+* gate of the PMOS mirror diode in ota_stage1)
 xs1    s1 dp1 dn1 d1p d1n cm1 ibo nb ibr en enb VDD VSS ota_stage1
 
 * demodulator, d1p to m1p while p1 is high

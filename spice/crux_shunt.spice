@@ -22,13 +22,12 @@ xclk  CLK PD ch rst_bias rst_hv rst_rrl rdy smp vddl sclk srst p1 p1b p2 p2b g1 
 * references
 xbias IBIAS en enb vref vcm ibo ibp VDD VSS bias
 
-* input chopper and bridge
-xchv  INP INN cp cn h1 h2 hr hrb gp1 gp2 gn1 gn2 gr grb VSS chop_hv
-xcap  cp cn fp fn vgp vgn VSS cap_bridge
+* drawn front end: input chopper, bridge and input pair
+xfront INP INN h1 h2 hr hrb fp fn vgp vgn s1 dp1 dn1 VSS crux_front
 xpr   vgp vgn vref rst rstb ibp VDD VSS pseudo_res
 
 * opamp and feedback chopper
-xamp  vgp vgn OUTP OUTN p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm VDD VSS crux_opamp
+xamp  s1 dp1 dn1 OUTP OUTN p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm VDD VSS crux_opamp
 xchfb OUTN OUTP fp fn g1 g1b g2 g2b rst rstb vcm VDD VSS chop_lv
 
 .ends crux_core

@@ -1,6 +1,8 @@
 * gm1_tb.sp : first-stage Gm1 and gain with its real loads and CMFB
 * ==========================================================================
 
+.include ../../build/xschem/ota_pair.spice
+
 * --------------------------------------------------------------------------
 * Supplies and bias
 * --------------------------------------------------------------------------
@@ -29,6 +31,17 @@ rinn  vgns vgn 10
 xpair vgp vgn s1 dp1 dn1 ota_pair
 xs1   s1 dp1 dn1 d1p d1n cm1 ibo nb ibr en enb vdd 0 ota_stage1
 xs2   d1p d1n lp ln cm1 ibo vcm ibo nb en enb vdd 0 ota_stage2
+
+* RRL output stage on the stage-1 outputs, integrator held in reset
+vp1   p1   0 {vdd}
+vp1b  p1b  0 0
+vp2   p2   0 0
+vp2b  p2b  0 {vdd}
+vrr   rrst 0 {vdd}
+vrrb  rrstb 0 0
+vrs   rs   0 {vdd}
+vrsb  rsb  0 0
+xrrl  vcm vcm d1n d1p p1 p1b p2 p2b rrst rrstb rs rsb ibr vdd 0 rrl
 
 * AC shorts on the outputs, read through 0 V sources
 vsp   d1p xsp 0

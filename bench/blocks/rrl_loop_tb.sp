@@ -2,6 +2,8 @@
 * ==========================================================================
 
 .include ../../spice/crux_opamp.spice
+.include ../../build/xschem/cap_bridge.spice
+.include ../../build/xschem/ota_pair.spice
 
 .param vos=1m rrlon=1 tno=5n sh=1 didrrl=0
 .param vincm={vdd/2}
@@ -83,7 +85,8 @@ xchfb outn outp fp fn g1 g1b p2 p2b rst rstb vcm vdd 0 chop_lv
 * Opamp with its pair offset, and loads
 * --------------------------------------------------------------------------
 vosp  vgp vgpo dc {vos}
-xamp  vgpo vgn outp outn p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm vdd 0 crux_opamp
+xpair vgpo vgn s1 dp1 dn1 ota_pair
+xamp  s1 dp1 dn1 outp outn p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm vdd 0 crux_opamp
 
 * RRL source and sink mismatch, added to the side-a source
 imm   vdd  xamp.xrrl.wa dc {didrrl}
