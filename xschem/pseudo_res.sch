@@ -74,12 +74,13 @@ C {lab_pin.sym} 930 -150 0 0 {name=l50 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 970 -180 0 1 {name=l51 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 970 -150 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {clamps} 500 0 0 0 0.4 0.4 {}
+T {up: lvt diode, 10 nA at vref + 0.29 to 0.40 V; down: regular vt is enough, because the pseudo-resistors pass 10 nA from vref - 0.18 to 0.22 V} 500 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=MCUP W=4 L=1 model=nfet_01v8_lvt nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l53 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 480 100 0 0 {name=l54 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 520 130 0 1 {name=l55 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 520 100 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 650 100 0 0 {name=MCDP W=4 L=1 model=nfet_01v8_lvt nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 650 100 0 0 {name=MCDP W=4 L=1 model=nfet_01v8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 670 70 0 1 {name=l57 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 630 100 0 0 {name=l58 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 670 130 0 1 {name=l59 sig_type=std_logic lab=vgp}
@@ -89,7 +90,7 @@ C {lab_pin.sym} 820 70 0 1 {name=l61 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 780 100 0 0 {name=l62 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 820 130 0 1 {name=l63 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 820 100 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 100 0 0 {name=MCDN W=4 L=1 model=nfet_01v8_lvt nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 950 100 0 0 {name=MCDN W=4 L=1 model=nfet_01v8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 970 70 0 1 {name=l65 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 930 100 0 0 {name=l66 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 970 130 0 1 {name=l67 sig_type=std_logic lab=vgn}

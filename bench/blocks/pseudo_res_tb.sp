@@ -85,6 +85,17 @@ let clamp_dn_ua = -1e6 * id6
 let clamp_up04_na = 1e9 * iu4
 let clamp_dn05_na = -1e9 * id5
 print r_gohm clamp_up_ua clamp_dn_ua clamp_up04_na clamp_dn05_na
+
+* clamp onsets at 10 nA and leakage at the edges of the Gm1 window
+meas dc von_up find dv when ivgp=10n
+meas dc von_dn find dv when ivgp=-10n
+meas dc iw_up find ivgp when dv=0.15
+meas dc iw_dn find ivgp when dv=-0.15
+let clamp_on_up_mv = 1e3 * von_up
+let clamp_on_dn_mv = 1e3 * von_dn
+let window_up_na = 1e9 * iw_up
+let window_dn_na = -1e9 * iw_dn
+print clamp_on_up_mv clamp_on_dn_mv window_up_na window_dn_na
 let f_hp_hz = 1 / (2 * pi * r_gohm * 1e9 * 4.12p)
 print f_hp_hz
 
