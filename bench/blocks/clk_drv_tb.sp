@@ -1,6 +1,18 @@
-* clk_drv_tb.sp : clock driver with the converted sequencer, power-down and wake
+* clk_drv_tb.sp : clock drivers with the sequencer and the choppers they drive
+* ==========================================================================
 
-.include ../../build/seq/seq.spice
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include build/xschem/clk_drv.spice
+.include build/xschem/chop_hv.spice
+.include build/xschem/chop_lv.spice
+.include build/xschem/cap_bridge.spice
+.include build/seq/seq.spice
+.param vdd=1.8
+.temp 27
+
+.param vcm=2.5 vdiff=30m vmid={vdd/2} vref=0.5 t_release=20u
+.option trtol=1
+.options num_threads=1
 
 * --------------------------------------------------------------------------
 * Supply, PD and CLK
@@ -9,45 +21,65 @@
 vdd   vdd_src 0 {vdd}
 vmeas vdd_src vdd 0
 
-* PD high for 20 us, then released
-vpd  pd_src  0 pwl(0 {vdd} 20u {vdd} 20.002u 0)
+vpd  pd_src  0 pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 rpd  pd_src  pd 1k
 
-* 1.6 MHz through 1 kohm with 2 ns edges
+* 1.6 MHz, 2 ns edges, 200 ohm as in the whole-circuit benches
 vclk clk_src 0 pulse(0 {vdd} 100n 2n 2n 310.5n 625n)
-rclk clk_src clk 1k
+rclk clk_src clk 200
 
 * --------------------------------------------------------------------------
 * Blocks
 * --------------------------------------------------------------------------
 
-xclk clk pd ch rst_bias rst_hv rst_rrl rdy smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
-+    h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb ready_out vdd 0 clk_drv
-xseq sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl 0 seq
+xclk  clk pd ch rst_bias rst_hv rst_rrl rdy smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
++     h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb ready vdd 0 clk_drv
+xseq  sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl 0 seq
+
+* input chopper and bridge, shunt through 10 ohm per side
+vinp  inp_src 0 {vcm+vdiff/2}
+vinn  inn_src 0 {vcm-vdiff/2}
+rinp  inp_src inp 10
+rinn  inn_src inn 10
+xchv  inp inn cp cn h1 h2 hr hrb gp1 gp2 gn1 gn2 gr grb 0 chop_hv
+xcap  cp cn fp fn vgp vgn 0 cap_bridge
+vvg   vg_src 0 {vref}
+rvgp  vg_src vgp 10k
+rvgn  vg_src vgn 10k
+
+* feedback chopper on the outputs
+vout  out_src 0 {vmid}
+voutp outp_src out_src 0.1
+voutn outn_src out_src -0.1
+routp outp_src outp 1k
+routn outn_src outn 1k
+coutp outp 0 20p
+coutn outn 0 20p
+vvcm  vcm 0 {vmid}
+xchfb outn outp fp fn g1 g1b g2 g2b rst rstb vcm vdd 0 chop_lv
+
+* output chopper and the two RRL demodulators on the p phases
+rd1p  out_src d1p 20k
+rd1n  out_src d1n 20k
+xchout d1p d1n m1p m1n p1 p1b p2 p2b 0 vdd vcm vdd 0 chop_lv
+cm1p  m1p 0 1p
+cm1n  m1n 0 1p
+xdn   xa xb sa sb p1 p1b p2 p2b 0 vdd sa vdd 0 chop_lv
+xdp   wa wb ua ub p1 p1b p2 p2b 0 vdd ua vdd 0 chop_lv
+rxa   out_src xa 100k
+rxb   out_src xb 100k
+rwa   out_src wa 100k
+rwb   out_src wb 100k
+csb   sb 0 100f
+cub   ub 0 100f
 
 * --------------------------------------------------------------------------
-* Loads
+* Other loads
 * --------------------------------------------------------------------------
-
-* HV coupling capacitors
-ch1  h1  0 2p
-ch2  h2  0 2p
-chr  hr  0 1p
-chrb hrb 0 1p
-
-* transmission-gate gates in chop_lv and rrl
-cp1  p1  0 40f
-cp1b p1b 0 40f
-cp2  p2  0 40f
-cp2b p2b 0 40f
-cg1  g1  0 20f
-cg1b g1b 0 20f
-cg2  g2  0 20f
-cg2b g2b 0 20f
 
 * RRL hold gates and their wiring
-crs  rs  0 10f
-crsb rsb 0 10f
+crs    rs    0 10f
+crsb   rsb   0 10f
 
 * reset and enable lines across the macro
 crst   rst   0 100f
@@ -56,71 +88,131 @@ crrst  rrst  0 50f
 crrstb rrstb 0 50f
 cen    en    0 100f
 cenb   enb   0 100f
-cready ready_out 0 100f
+cready ready 0 20f
 
-.save v(vdd) v(vddl) v(xclk.vddh) v(srst) v(rst) v(ch) v(p1) v(p2) v(g1) v(g2) v(h1) v(h2) v(ready_out) i(vmeas)
-* The kit flip-flops miscount in ngspice at the default trtol (seen with
-* steps of 2 and 10 ns), so the truncation error is held tighter.
-.option trtol=1
-.tran 10n 115u
+.save v(vdd) v(vddl) v(xclk.vddh) v(srst) v(rst) v(rst_bias) v(ch) v(smp) v(rs) v(rsb)
++     v(p1) v(p1b) v(p2) v(p2b) v(g1) v(g1b) v(g2) v(g2b) v(h1) v(h2) v(ready) i(vmeas)
++     v(inp) v(inn) v(gp1) v(gp2) v(gn1) v(gn2) v(outp) v(outn)
++     @m.xchv.xmp1.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xchv.xmp2.msky130_fd_pr__nfet_g5v0d10v5[vth]
++     @m.xchv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xchv.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vth]
++     @m.xchfb.xmn1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xchfb.xmn3.msky130_fd_pr__nfet_01v8_lvt[vth]
++     @m.xchfb.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xchfb.xmp3.msky130_fd_pr__pfet_01v8_lvt[vth]
+.tran 10n 125u
 
 .control
 run
+let t_release = 20u
 let half = 0.5 * v(vdd)[0]
 let low  = 0.1 * v(vdd)[0]
 let high = 0.9 * v(vdd)[0]
 
+* ------------------------------------------------------------------------
 * Power-down with CLK running
+* ------------------------------------------------------------------------
+
 meas tran ipd_a     avg i(vmeas)  from=5u  to=19u
 meas tran vddl_pd   max v(vddl)   from=5u  to=19u
 
-* Release
+* ------------------------------------------------------------------------
+* Release order
+* ------------------------------------------------------------------------
+
 meas tran t_srst    when v(srst)=$&half      fall=1 td=20u
+meas tran t_bias    when v(rst_bias)=$&half  fall=1 td=20u
 meas tran t_rst     when v(rst)=$&half       fall=1 td=20u
-meas tran t_ch      when v(ch)=$&half        rise=1 td=20u
-meas tran t_ready   when v(ready_out)=$&half rise=1 td=20u
+meas tran t_h_first when v(h2)=$&half        rise=1 td=20u
+meas tran t_g2_first when v(g2)=$&half       rise=1 td=20u
+meas tran t_g2b_first when v(g2b)=$&half     fall=1 td=20u
+let td_smp = t_bias - 10n
+meas tran t_smp_last when v(smp)=$&half      fall=1 td=$&td_smp
+meas tran t_ready   when v(ready)=$&half     rise=1 td=20u
 
+* ------------------------------------------------------------------------
 * Awake, chopping
-meas tran idd_a     avg i(vmeas)  from=60u to=110u
-meas tran vddl_on   avg v(vddl)   from=60u to=110u
-meas tran vddl_min  min v(vddl)   from=60u to=110u
-meas tran vddh_min  min v(xclk.vddh) from=60u to=110u
+* ------------------------------------------------------------------------
 
-* Phases, one period after the release
-meas tran nov_p12   trig v(p1) val=$&half fall=1 td=60u targ v(p2) val=$&half rise=1 td=60u
-meas tran nov_p21   trig v(p2) val=$&half fall=1 td=60u targ v(p1) val=$&half rise=1 td=60u
-meas tran nov_h12   trig v(h1) val=$&half fall=1 td=60u targ v(h2) val=$&half rise=1 td=60u
-meas tran nov_h21   trig v(h2) val=$&half fall=1 td=60u targ v(h1) val=$&half rise=1 td=60u
-meas tran skew_r    trig v(g1) val=$&half rise=1 td=60u targ v(h1) val=$&half rise=1 td=60u
-meas tran skew_f    trig v(g1) val=$&half fall=1 td=60u targ v(h1) val=$&half fall=1 td=60u
-meas tran h1_rise   trig v(h1) val=$&low  rise=1 td=60u targ v(h1) val=$&high rise=1 td=60u
+meas tran idd_a     avg i(vmeas)  from=55u to=75u
+meas tran vddl_min  min v(vddl)   from=55u to=75u
+meas tran vddh_min  min v(xclk.vddh) from=55u to=75u
+meas tran nov_p12   trig v(p1) val=$&half fall=1 td=55u targ v(p2) val=$&half rise=1 td=55u
+meas tran nov_p21   trig v(p2) val=$&half fall=1 td=55u targ v(p1) val=$&half rise=1 td=55u
+meas tran rs_skew   trig v(rs) val=$&half rise=1 td=55u targ v(rsb) val=$&half fall=1 td=55u
 
-let idd_ua           = idd_a * 1e6
-let ipd_na           = ipd_a * 1e9
-let srst_release_us  = (t_srst - 20u) * 1e6
-let rst_release_us   = (t_rst - 20u) * 1e6
-let first_ch_us      = (t_ch - 20u) * 1e6
-let ready_us         = (t_ready - 20u) * 1e6
-let nov_ns           = 1e9 * min(nov_p12, nov_p21)
-let hnov_ns          = 1e9 * min(nov_h12, nov_h21)
-let skew_rise_ns     = 1e9 * skew_r
-let skew_fall_ns     = 1e9 * skew_f
-let h1_edge_ns       = 1e9 * h1_rise
-echo "idd_ua = $&idd_ua"
+* ------------------------------------------------------------------------
+* Turn-on of each switch
+* ------------------------------------------------------------------------
+
+* Each switch starts to conduct where its gate drive crosses its own
+* threshold, taken from the device at that time point.
+let on_hv_p1 = v(gp1) - v(inp) - @m.xchv.xmp1.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let on_hv_n1 = v(gn1) - v(inn) - @m.xchv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let on_hv_p2 = v(gp2) - v(inp) - @m.xchv.xmp2.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let on_hv_n2 = v(gn2) - v(inn) - @m.xchv.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vth]
+let on_fb_n1 = v(g1) - v(outn) - @m.xchfb.xmn1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let on_fb_p1 = v(outn) - v(g1b) + @m.xchfb.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth]
+let on_fb_n2 = v(g2) - v(outp) - @m.xchfb.xmn3.msky130_fd_pr__nfet_01v8_lvt[vth]
+let on_fb_p2 = v(outp) - v(g2b) + @m.xchfb.xmp3.msky130_fd_pr__pfet_01v8_lvt[vth]
+
+meas tran t_hv_p1 when on_hv_p1=0 rise=1 td=60u
+meas tran t_hv_n1 when on_hv_n1=0 rise=1 td=60u
+meas tran t_fb_n1 when on_fb_n1=0 rise=1 td=60u
+meas tran t_fb_p1 when on_fb_p1=0 rise=1 td=60u
+meas tran t_hv_p2 when on_hv_p2=0 rise=1 td=60u
+meas tran t_hv_n2 when on_hv_n2=0 rise=1 td=60u
+meas tran t_fb_n2 when on_fb_n2=0 rise=1 td=60u
+meas tran t_fb_p2 when on_fb_p2=0 rise=1 td=60u
+meas tran h1_at_on find v(h1) at=$&t_hv_p1
+
+let idd_ua          = idd_a * 1e6
+let ipd_na          = ipd_a * 1e9
+let srst_release_us = (t_srst - t_release) * 1e6
+let bias_release_us = (t_bias - t_release) * 1e6
+let rst_after_bias_ns = (t_rst - t_bias) * 1e9
+let h2_after_rst_ns = (t_h_first - t_rst) * 1e9
+let g2_after_rst_ns = (t_g2_first - t_rst) * 1e9
+let g2b_after_rst_ns = (t_g2b_first - t_rst) * 1e9
+let smp_after_bias_ns = (t_smp_last - t_bias) * 1e9
+let ready_us        = (t_ready - t_release) * 1e6
+let nov_ns          = 1e9 * min(nov_p12, nov_p21)
+let rs_skew_ns      = 1e9 * rs_skew
+let fb_n1_ns        = 1e9 * (t_fb_n1 - t_hv_p1)
+let fb_p1_ns        = 1e9 * (t_fb_p1 - t_hv_p1)
+let hv_n1_ns        = 1e9 * (t_hv_n1 - t_hv_p1)
+let fb_n2_ns        = 1e9 * (t_fb_n2 - t_hv_p2)
+let fb_p2_ns        = 1e9 * (t_fb_p2 - t_hv_p2)
+let hv_n2_ns        = 1e9 * (t_hv_n2 - t_hv_p2)
+let first_1 = min(min(t_hv_p1, t_hv_n1), min(t_fb_n1, t_fb_p1))
+let last_1  = max(max(t_hv_p1, t_hv_n1), max(t_fb_n1, t_fb_p1))
+let first_2 = min(min(t_hv_p2, t_hv_n2), min(t_fb_n2, t_fb_p2))
+let last_2  = max(max(t_hv_p2, t_hv_n2), max(t_fb_n2, t_fb_p2))
+let skew_1_ns = 1e9 * (last_1 - first_1)
+let skew_2_ns = 1e9 * (last_2 - first_2)
+
 echo "ipd_na = $&ipd_na"
 echo "vddl_pd = $&vddl_pd"
-echo "vddl_on = $&vddl_on"
+echo "idd_ua = $&idd_ua"
 echo "vddl_min = $&vddl_min"
 echo "vddh_min = $&vddh_min"
 echo "srst_release_us = $&srst_release_us"
-echo "rst_release_us = $&rst_release_us"
-echo "first_ch_us = $&first_ch_us"
+echo "bias_release_us = $&bias_release_us"
+echo "rst_after_bias_ns = $&rst_after_bias_ns"
+echo "h2_after_rst_ns = $&h2_after_rst_ns"
+echo "g2_after_rst_ns = $&g2_after_rst_ns"
+echo "g2b_after_rst_ns = $&g2b_after_rst_ns"
+echo "smp_after_bias_ns = $&smp_after_bias_ns"
 echo "ready_us = $&ready_us"
 echo "nov_ns = $&nov_ns"
-echo "hnov_ns = $&hnov_ns"
-echo "skew_rise_ns = $&skew_rise_ns"
-echo "skew_fall_ns = $&skew_fall_ns"
-echo "h1_edge_ns = $&h1_edge_ns"
+echo "rs_skew_ns = $&rs_skew_ns"
+echo "hv_n1_ns = $&hv_n1_ns"
+echo "fb_n1_ns = $&fb_n1_ns"
+echo "fb_p1_ns = $&fb_p1_ns"
+echo "hv_n2_ns = $&hv_n2_ns"
+echo "fb_n2_ns = $&fb_n2_ns"
+echo "fb_p2_ns = $&fb_p2_ns"
+let h1_at_on_frac = h1_at_on / v(vdd)[0]
+echo "h1_at_on_frac = $&h1_at_on_frac"
+echo "skew_1_ns = $&skew_1_ns"
+echo "skew_2_ns = $&skew_2_ns"
 .endc
 
 .end
