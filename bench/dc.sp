@@ -12,7 +12,7 @@ xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt_cosim
 .param t_release=2u
 .param t_plus=105u
 .param t_minus=165u
-.param t_stop=224u
+.param t_stop=234u
 
 Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     pwl(0 {vcm} {t_plus} {vcm} {t_plus+200n} {vcm+vfs/2} {t_minus} {vcm+vfs/2} {t_minus+400n} {vcm-vfs/2})
