@@ -13,7 +13,7 @@ LEAVES     := chop_hv cap_bridge pseudo_res ota_pair ota_stage1 chop_lv \
               ota_stage2 ota_out ota_cmfb rrl bias clk_drv crux_front
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist seq casecheck build layout picture typ wake sim mc tcltest signoff test clean
+.PHONY: all netlist seq casecheck build layout picture typ wake sim mc crossings tcltest signoff test clean
 
 all: build
 
@@ -95,6 +95,14 @@ mc: build
 	@mkdir -p runs
 	signoff sim $(CONFIG) dc --corner tt --samples 30 --seed 6 --at vcm=2.5 --out runs/mc | tee runs/mc.log
 	tclsh scripts/record_mc.tcl runs/mc/spec/values.csv doc/mc_record.rst
+
+# each block's shortest bench at the corners between the locked ones
+CROSSINGS  := ss_cold_high_supply,ff_hot_low_supply,ss_cold_fast_passives,ff_hot_slow_passives
+
+crossings: build
+	@mkdir -p runs
+	signoff sim bench/crossings.toml gm1 loop rrl noise typ --corner $(CROSSINGS) --samples 0 \
+	    --out runs/crossings | tee runs/crossings.log
 
 # --------------------------------------------------------------------------
 # Tests and sign-off
