@@ -84,7 +84,10 @@ named beside it.
      - Clock lines coupling unequally into vgp and vgn give 22 uV per 0.1 fF of imbalance.
      - likely miss after extraction
      - VSS shield around vgp and vgn, symmetric clock routes, an 11 uV budget line.
-     - Not covered yet, because the core is not drawn (``layout``).
+     - ``make layout`` prints every extracted coupling from the clock, HV gate and Cfb plate nets of
+       ``crux_front`` to vgp and vgn with their difference (``scripts/vg_coupling.tcl``), and the row
+       ``front_offset`` of ``signoff/crux_front.toml`` reads the chopping-phase part of vgp - vgn on
+       the extracted cell. ``dc`` and ``cmrr`` simulate the extracted cell inside the amplifier.
    * - R10
      - A common-mode rise while awake lifts vgp and vgn, and the pseudo-resistors alone take
        milliseconds to pull them back.
@@ -103,7 +106,9 @@ named beside it.
        compensation fault might catch nothing.
      - margin risk
      - The fault is chosen so that ``pm_deg`` falls below 55 degrees.
-     - Not covered yet, because the faults are not planted (``fault_compensation``).
+     - ``fault_compensation`` in ``signoff/crux_shunt.toml`` swaps the sizes of Cm1 and Cm2 in
+       ``ota_out`` (``tests/faults/compensation_swap.patch``). The ``loop`` bench then reads a phase
+       margin of -2.8 degrees at tt, and the ``faults`` check of ``signoff run`` must see the row fail.
 
 2. Second reading
 =================
@@ -143,3 +148,156 @@ A second reading of the plan found the cases below. They are listed with the sam
      - ``loop`` holds rrst high. ``bench/blocks/rrl_loop_tb.sp`` runs the chopped loop with a 1 mV
        offset and the RRL released, and shows no ringing at any corner (time constant 12.7 to 15.4 us).
        It is a block testbench, not a sign-off row yet (``rrl_damping``).
+
+3. Review of the first circuit
+=============================
+
+The first whole circuit was read as netlists and waveforms, with a few short runs in scratch copies. The
+cases below were each shown on that circuit. The table gives the fix that the design now carries and the
+bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - C1
+     - The RRL's own source and sink mismatch (about 48 nA) is chopped into a triangle on Cint, whose
+       half-period means differ, and CH_out turns it into DC: 129 uV at tt, seed 5.
+     - high
+     - The integrator is sampled at mid half-period by a master-slave hold strobed by ``rs`` from the
+       sequencer, so Gm5 sees one value from one mid half-period to the next. Gm5 is cascoded.
+     - ``bench/blocks/rrl_loop_tb.sp`` with a 48 nA mismatch injected (85 uV with the hold
+       transparent, 0.07 uV strobed, tt); ``dc`` at every corner with 5 samples; ``make mc``.
+   * - C2
+     - The sequencer's ``ready`` flag and the ``READY`` pin are one SPICE node, which made a latch
+       that held READY low at ss_cold.
+     - high
+     - The flag net is ``rdy``. The build runs ``scripts/check_case.tcl`` on every netlist and fails on
+       two nets or ports of one subcircuit that differ only in case.
+     - ``tests/check_case.test``; ``wake`` at every corner.
+   * - C3
+     - The wake-up figure could not say "not settled", and an extra chop edge and a second reset at
+       ff_hot with 5 V put a reset into the final window.
+     - high
+     - With the READY latch gone the extra edge and second reset no longer occur (``wake`` at ff_hot,
+       5 V, with the sequencer state saved). The post script fails on a second reset, a READY that
+       falls again, or an output that never settles, and reads its final window two periods after READY.
+     - ``wake`` at every corner; ``tests/post.test`` and ``tests/measure.test`` (never-settling
+       records, second reset).
+   * - C4
+     - CMRR was read before READY at unequal delays, and moving one window by 5 us changed it by
+       25 dB.
+     - high
+     - Both wakes are read over the chopping period that starts at their own READY, after a settling
+       check against the period before.
+     - ``cmrr`` at every corner with 5 samples.
+   * - C5
+     - The supply current was averaged on a resampled grid that drops nanosecond edges.
+     - high
+     - ``wake`` writes the simulator's own points and averages them by the trapezoid rule.
+     - ``wake``; ``tests/post.test`` (a known pulse train on the supply).
+   * - C6
+     - DC plateaus were read while the loops still settled.
+     - medium
+     - Every plateau is read in whole chopping periods counted from READY, once two consecutive period
+       means agree within 5 uV at the input; a plateau that still moves fails the run.
+     - ``dc``, ``typ``, ``cmrr``; ``tests/measure.test`` (drifting plateau).
+   * - C7
+     - The analog reset opened after the chopper phases had started.
+     - medium
+     - The phase gating in ``clk_drv`` senses the always-on ``rst`` itself, and ``rst``/``rrst`` are
+       held through the vddl ramp by ``pd_hold``. The reset check of ``wake`` is read after ``rst`` falls.
+     - ``bench/blocks/clk_drv_tb.sp`` prints the release order; ``wake`` prints ``vg_first_mv``.
+   * - C8
+     - The complementary CH_fb phases came one stage early, so CH_fb conducted up to 2 ns before the
+       HV switches.
+     - medium
+     - Every phase, complementary ones too, passes the same number of stages, squared up from replica
+       edges; skew is taken where each switch starts to conduct.
+     - ``bench/blocks/clk_drv_tb.sp`` with the real chopper loads at tt, ss_cold and ff_hot; ``dc``
+       gain error.
+   * - C9
+     - Uncascoded Gm5 outputs cut the first-stage gain from 79 to 57 dB.
+     - medium
+     - Gm5 is cascoded, and the Gm1 bench includes the RRL output stage.
+     - ``gm1`` prints ``a1_db`` with the RRL attached.
+   * - C10
+     - The first stage starved inside the clamp window (Gm1 88 uS at vref + 0.18 V).
+     - medium
+     - vref sits 0.24 V below the supply less the pair's source-gate voltage, and the clamps act from
+       about vref + 0.3 V up and from vref - 0.2 V down (pseudo-resistors).
+     - ``gm1`` sweeps vgp/vgn over vref +- 0.15 V and prints the lowest Gm1 (own row
+       ``first_stage_gm``); ``bench/blocks/pseudo_res_tb.sp`` prints the clamp onsets.
+   * - C11
+     - A common-mode loop probe assumed a high-impedance break and could hide a second crossing.
+     - medium
+     - Every loop is probed by double injection, and a loop gain that rises above 1 after the
+       crossover fails.
+     - ``loop`` at every corner; ``tests/measure.test`` (loop gain returning above 1).
+   * - C12
+     - Each input step re-excited the RRL.
+     - medium
+     - Part of the C1 redesign; the ripple stretch row is read after each full-scale step as well.
+     - ``dc`` ripple figure; ``rrl`` bench (``gm4_headroom_mv`` after a full-scale swing).
+   * - C13
+     - Measurement tests let slips through, and the netlist converter accepted an open pin.
+     - medium
+     - Known-answer tests for each named slip, tests of every post script, and a converter that
+       rejects any open cell pin.
+     - ``tests/measure.test``, ``tests/post.test``, ``tests/gl2spice.test``.
+   * - C14
+     - Checks and records that could not fail or were out of date.
+     - low
+     - ``switch_bias_loop`` and ``switch_bias_noise`` read the on-switches only, since the bench sets
+       the off gates equal to their sources. The held loop is closed at DC through 100 Gohm across
+       each Cfb. Notes 11 and 16 no longer blame the simulator's tolerance.
+     - ``loop`` prints ``out_diff_mv``; ``doc/design_notes.rst``.
+
+4. Review of the revised plan
+=============================
+
+The revised plan was read once more against the cases above. The table lists what changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - D1
+     - Slowing the RRL to cut its offset leaves a decaying correction at READY.
+     - high
+     - The hold of C1 keeps Cint and Gm5, so tau_RRL stays near 11 us.
+     - Own row ``rrl_tau`` (``rrl`` bench, at most 16 us) at every corner; ``wake``.
+   * - D2
+     - The settled-state rule broke the CPU budget.
+     - high
+     - Plateaus last only as long as the settling check needs, and the co-simulated benches keep the
+       default transient tolerance (``set xtrtol=7``).
+     - ``doc/cpu_time.rst`` records every whole CI run.
+   * - D3
+     - Four time constants fail the 5 uV check after a full-scale swing.
+     - medium
+     - The -30 mV plateau of ``dc`` is long enough for the check at every corner, and a plateau that
+       still moves fails the run.
+     - ``dc`` at every corner; ``rrl`` bench (``gm4_headroom_mv``).
+   * - D4
+     - Separately extracted cells cannot see the couplings that set offset and gain.
+     - high
+     - One drawn cell ``crux_front`` holds the chopper, the bridge and the pair, extracted with
+       coupling capacitance and simulated inside every transient bench of the whole amplifier.
+     - ``signoff run signoff/crux_front.toml`` (row ``front_offset``); ``dc`` and ``cmrr``.
+   * - D5
+     - Clamps next to the Gm1 window add noise or let the pair starve.
+     - medium
+     - The up clamp starts near vref + 0.3 V and the down side is the pseudo-resistors' own
+       conduction below vref - 0.2 V; the noise bench includes the clamps.
+     - ``noise`` at ff_hot; ``bench/blocks/pseudo_res_tb.sp``. The range detector is not built yet.
