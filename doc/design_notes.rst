@@ -85,13 +85,15 @@ At a second wake, Icarus still held the state from before the power-down and sho
 because the model keeps running while vddl is off. The model's reset is now held while vddl is below
 half of VDD, and its outputs follow vddl.
 
-11. Kit flip-flops miscount at the default transient tolerance
-==============================================================
+11. READY shorted to the sequencer's flag
+=========================================
 
-The converted sequencer counted wrongly in ngspice at the default ``trtol`` with 2, 5 and 10 ns step
-limits and 2 ns clock edges (scratch runs of the converted netlist, tt). ``.option trtol=1`` counts
-correctly and is faster than a 0.2 ns step limit. ngspice already uses ``trtol=1`` whenever XSPICE
-devices are present, as in ``dc`` and ``cmrr`` with the co-simulated sequencer.
+The converted sequencer seemed to miscount at the default ``trtol``, and READY rose about 12 us late in
+``wake`` at tt and not at all at ss_cold. The cause was the net name: the sequencer's ``ready`` flag and
+the ``READY`` pin are one node in ngspice, which is case-insensitive, so the isolation gate and the pin
+inverter formed a latch that the flip-flop had to overdrive. The flag net is now ``rdy``, and the build
+rejects any own subcircuit with two nets or ports that differ only in case (``scripts/check_case.tcl``).
+The simulator's tolerance was not the cause.
 
 12. Skew between the HV and CH_fb phase drivers
 ===============================================
@@ -99,7 +101,8 @@ devices are present, as in ``dc`` and ``cmrr`` with the co-simulated sequencer.
 With identical output stages the h1 driver, loaded by about 2 pF of coupling capacitors, lagged the g1
 driver by 1.04 ns at tt and 1.59 ns at ss_cold (``bench/blocks/clk_drv_tb.sp``), above the 1 ns that
 the gain budget allows. The g stage is now a quarter-size copy driving a 0.46 pF MIM replica load, and
-the skew at tt is below 0.1 ns. ss_cold has not been run on this revision.
+the skew at tt is below 0.1 ns. That testbench loaded the drivers with lumped capacitors only. With
+the real chopper loads the skew was 3 to 5 ns, and the drivers were reworked (note 19).
 
 13. Supply droop on vddl from the HV drivers
 ============================================
@@ -124,8 +127,72 @@ modelname"). Longer always-on devices are two L = 8 um devices in series.
 ================================
 
 At ss_cold and at ff_hot with 5 V, READY did not rise within 115 us of the release in the ``wake``
-bench (second sign-off run, schematic). The post script stopped at the missing READY edge, and signoff
-then discarded every figure of those runs, so the wake-up time and both supply currents went
-unmeasured as well. The post script now prints every figure that does not need READY and leaves out
-only the READY error, whose row then fails for want of a value. The missing READY itself is open
-(``signoff/pending``); note 11 gives the likely cause.
+bench (second sign-off run, schematic), and the post script then voided every figure of those runs.
+The missing READY was the latch of note 11. The post script now fails the run outright where READY
+never rises, falls again, or the sequencer resets twice, because a wake figure read from such a run
+would not describe a settled amplifier.
+
+17. Offset from the RRL's own mismatch
+======================================
+
+The first circuit read up to 129 uV of offset (``dc``, tt, seed 5). The RRL's source and sink currents
+differ by about 48 nA, its demodulator turns that into a square current on Cint, and the two halves of
+the resulting triangle have different means, which CH_out demodulates to DC at the stage-2 input. The
+integrator is now sampled by a master-slave hold strobed at mid half-period by ``rs``, a new sequencer
+output, so Gm5 sees the same value in both CH_out phases. With a 48 nA mismatch injected, the chopped
+loop testbench reads 85 uV with the hold transparent and 0.07 uV with it strobed
+(``bench/blocks/rrl_loop_tb.sp``, tt, schematic).
+
+18. Chopper phases opened before the analog reset
+=================================================
+
+The phase gating in ``clk_drv`` followed ``rst_bias``, so the CH_fb phase-2 device and h2 conducted
+while the slower always-on ``rst`` still held vgp and vgn. The gating now senses ``rst`` itself through
+a low-threshold inverter. At ff_hot ``rst`` also dropped for about 10 ns at the PD release, because
+``rst_bias`` was not yet driven while vddl ramped; the ``rst`` and ``rrst`` gates now take ``pd_hold``.
+
+19. Complementary chopper phases one stage early
+================================================
+
+``p1b``, ``p2b``, ``g1b`` and ``g2b`` came from one inverter fewer than ``p1``, ``g1`` and ``h1``, and the
+CH_fb NMOS starts to conduct near the top of its gate edge while the HV switch does so at 0.4 to 0.6 VDD
+of the coupled h1 edge. CH_fb was 3 to 5 ns late at tt. The complementary phases now pass an always-on
+transmission gate, and the g lines are squared up from replica edges by inverters that switch near
+0.4 VDD and 0.6 VDD. The skew where each switch starts to conduct is 0.63 ns at tt, 0.45 ns at ff_hot
+and 1.05 ns at ss_cold in phase 1 (``bench/blocks/clk_drv_tb.sp``, schematic).
+
+20. First stage starved at the top of its input window
+======================================================
+
+With 0.2 V of tail headroom in the vref replica, Gm1 fell to 156 uS at vref + 0.15 V at ff_hot
+(``gm1`` sweep, schematic). The replica resistor was raised from 200 to 240 kohm, which keeps Gm1 at
+188 uS or more at ff_hot. A larger step (280 kohm) starved the PMOS cascodes at vref - 0.15 V at
+ss_cold, where Gm1 fell to 118 uS.
+
+21. Held noise bench without an operating point
+===============================================
+
+With the sampled RRL and the drawn front end's leaves, the ``noise`` bench's operating point failed to
+converge at tt with a 1 Tohm shunt on every node, and the transient fallback left the held switch gates
+far from their bias (a switch margin of -1.2 V). Without the shunts the gmin steps converge at every
+corner.
+
+22. Coupling capacitors that signoff's LVS cannot see
+=====================================================
+
+The HV gate drive uses the kit's vpp capacitors, rated above the 5.03 V they hold after a common-mode
+ramp in power-down (note 5). The kit's Magic rules represent them only as primitive subcells, and
+signoff's LVS extracts a flattened copy, so the 12 capacitors vanish and LVS of ``crux_front`` cannot
+match. The project extracts the cell itself (``scripts/extract_front.tcl``), keeping the vpp cells as
+subcircuits, and signoff's ``pex`` check finds that netlist equal to the schematic. The deep n-well
+diodes left the schematic, because the kit's Magic rules do not extract them as devices either; their
+capacitance to VSS stays in the extraction. Magic's capacitance adjustment left negative capacitors of
+up to -17 fF on the clock nets next to the primitive cells, so the extraction runs with
+``extract no adjust``.
+
+23. The -30 mV plateau one period short
+=======================================
+
+After the +30 to -30 mV swing, one of five samples at tt still moved by 105 uV at the output between
+the last two chopping periods of the plateau (``dc``, schematic with the drawn front end extracted),
+against the 100 uV that the settling check allows. The plateau was lengthened by one period.
