@@ -14,15 +14,18 @@ given in each table. Net names are lower case inside the macro.
 
 .. code-block:: spice
 
-   xclk  CLK PD ch rst_bias rst_hv rst_rrl ready vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
-   +     h1 h2 hr hrb rst rstb rrst rrstb en enb READY VDD VSS clk_drv
-   xseq  sclk srst ch rst_bias rst_hv rst_rrl ready vddl VSS seq
-   xbias IBIAS en enb vref vcm ibo ibp VDD VSS bias
-   xchv  INP INN cp cn h1 h2 hr hrb gp1 gp2 gn1 gn2 gr grb VSS chop_hv
-   xcap  cp cn fp fn vgp vgn VSS cap_bridge
-   xpr   vgp vgn vref rst rstb ibp VDD VSS pseudo_res
-   xamp  vgp vgn OUTP OUTN p1 p1b p2 p2b rst rstb rrst rrstb en enb ibo vcm VDD VSS crux_opamp
-   xchfb OUTN OUTP fp fn g1 g1b g2 g2b rst rstb vcm VDD VSS chop_lv
+   xclk   CLK PD ch rst_bias rst_hv rst_rrl rdy smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
+   +      h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb READY VDD VSS clk_drv
+   xseq   sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl VSS seq
+   xbias  IBIAS en enb vref vcm ibo ibp VDD VSS bias
+   xfront INP INN h1 h2 hr hrb fp fn vgp vgn s1 dp1 dn1 VSS crux_front
+   xpr    vgp vgn vref rst rstb ibp VDD VSS pseudo_res
+   xamp   s1 dp1 dn1 OUTP OUTN p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm VDD VSS crux_opamp
+   xchfb  OUTN OUTP fp fn g1 g1b g2 g2b rst rstb vcm VDD VSS chop_lv
+
+``crux_front`` is the drawn core. It holds ``chop_hv``, ``cap_bridge`` and ``ota_pair``, and the whole
+amplifier simulates its extracted layout. The sequencer's ready flag is ``rdy``, because ngspice would
+join a net ``ready`` to the ``READY`` pin.
 
 2. Chopping phases and polarity
 ===============================
@@ -49,6 +52,7 @@ rst       VDD         zero-differential reset, high while rst_bias is high and i
 rstb      VDD         complement of rst
 rrst      VDD         RRL integrator reset, high while rst_rrl is high and in power-down
 rrstb     VDD         complement of rrst
+rs, rsb   vddl        RRL hold strobe and its complement, high from count 1 to 4 of each half-period
 en, enb   VDD         enable (PD low) and its complement
 ========  ==========  =====================================================================
 
@@ -60,6 +64,7 @@ Each leaf is an xschem schematic in ``xschem/``. The ports are listed in subcirc
 ============  ==========================================================================================
 Leaf          Ports
 ============  ==========================================================================================
+crux_front    INP INN h1 h2 hr hrb fp fn vgp vgn s dp dn VSS
 chop_hv       INP INN cp cn h1 h2 hr hrb gp1 gp2 gn1 gn2 gr grb VSS
 cap_bridge    cp cn fp fn vgp vgn VSS
 pseudo_res    vgp vgn vref rst rstb ibp VDD VSS
@@ -69,17 +74,19 @@ chop_lv       a b ya yb c1 c1b c2 c2b r rb vr VDD VSS
 ota_stage2    set by the opamp, inside ``crux_opamp``
 ota_out       set by the opamp, inside ``crux_opamp``
 ota_cmfb      set by the opamp, inside ``crux_opamp``
-rrl           outp outn ip in p1 p1b p2 p2b rrst rrstb ibr VDD VSS
+rrl           outp outn ip in p1 p1b p2 p2b rrst rrstb rs rsb ibr VDD VSS
 bias          IBIAS en enb vref vcm ibo ibp VDD VSS
-clk_drv       CLK PD ch rst_bias rst_hv rst_rrl ready vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
-              h1 h2 hr hrb rst rstb rrst rrstb en enb READY VDD VSS
+clk_drv       CLK PD ch rst_bias rst_hv rst_rrl rdy smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
+              h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb READY VDD VSS
 ============  ==========================================================================================
 
 ``chop_lv`` connects ya to a and yb to b while c1 is high, ya to b and yb to a while c2 is high, and
 both outputs to vr while r is high. Where it has no reset, r is tied to VSS and rb to VDD.
 
 ``chop_hv`` brings the HV gate nodes out as ports (gp1 and gp2 in the INP well, gn1, gn2, gr and grb
-in the INN well) only so that the small-signal benches can bias them. They connect to nothing else.
+in the INN well) only so that the small-signal benches can bias them. They connect to nothing else, and
+inside ``crux_front`` they are internal nets. The ``loop`` and ``noise`` benches therefore use the
+schematic leaves of the front end.
 
 The bias sinks ``ibo`` and ``ibp`` pull 1 uA each out of a diode-connected PMOS in the receiving
 block. ``rrl`` takes its 1 uA sink ``ibr`` from inside ``crux_opamp``, and sources or sinks its
@@ -92,3 +99,9 @@ correction currents at ``ip`` and ``in``, the first-stage output nodes ahead of 
 the architecture it has ``rst_hv``, which is low during the asynchronous reset and the synchroniser,
 rises once the reset is released, and falls with ``rst_bias``. The HV reset drive therefore first
 sees ``hrb`` high, which sets the reset latch to a known state, before ``hr`` rises.
+
+It also has ``smp``, the strobe of the RRL hold. ``smp`` rises on the clock edge where the 4-bit phase
+counter becomes 1 or 9 and falls where it becomes 4 or 12, four clock cycles after each edge of ``ch``
+and on the same edge as the release of ``rst_bias``. The RRL's master hold tracks while ``rs`` is high
+and its slave takes the master's value while ``rs`` is low, so the RRL output stage sees the integrator
+as it stood in the middle of the half-period.
