@@ -10,7 +10,7 @@ xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt
 .param vstep=20m
 .param t_release=2u
 .param t_step=105u
-.param t_stop=155u
+.param t_stop=166u
 
 Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     pwl(0 {vcm} {t_step} {vcm} {t_step+100n} {vcm+vstep/2})
