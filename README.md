@@ -6,8 +6,10 @@ input capacitors block the shunt common mode of 0 to 5 V, so every active circui
 supply. A floating chopper of g5v0d10v5 switches, driven through capacitors, chops the input at
 100 kHz. A bridge of MIM units sets the gain of 20, and a three-stage nested-Miller opamp, demodulated
 after its first stage, integrates the error. An AC-coupled ripple-reduction loop cancels the
-first-stage offset. A small synthesised sequencer divides the 1.6 MHz clock and runs the wake-up
-sequence after each power-down. The design follows *Capacitively-Coupled Chopper Amplifiers* (Fan,
+first-stage offset, and samples its integrator at mid half-period so that its own mismatch leaves no
+offset. A small synthesised sequencer divides the 1.6 MHz clock and runs the wake-up sequence after
+each power-down. The input chopper, the bridge and the input pair are drawn as one cell, `crux_front`,
+whose extracted layout is simulated inside the whole amplifier. The design follows *Capacitively-Coupled Chopper Amplifiers* (Fan,
 Makinwa, Huijsing), chapters 4 to 6.
 
 ## 1. Block diagram
@@ -15,6 +17,7 @@ Makinwa, Huijsing), chapters 4 to 6.
 The signal path and its control are shown below. Leaf ports are listed in `doc/blocks.rst`.
 
 ```
+            +-------------------- crux_front (drawn) -----------+
  INP --10R--+                  cap_bridge                    crux_opamp
             |  +----------+   Cin 20u   vgp  +----------+ +------+ +--------+ +--------+
  shunt      +--| chop_hv  |---||------+--o--| ota_pair |-|stage1|-| CH_out |-|stage2, |-+-> OUTP
@@ -22,7 +25,7 @@ The signal path and its control are shown below. Leaf ports are listed in `doc/b
  INN --10R--+  +----------+        |  |  vgn      ^          ^              +--------+ +-> OUTN
                   ^ h1 h2 hr       |  +-pseudo_res (vref, reset, clamps)               |
                   |                +--||--Cfb 1u--+--CH_fb (chop_lv, reset to vcm)-----+
-                  |                                         rrl <--Cs-- OUTP/OUTN
+                  |                                 rrl (sampled hold) <--Cs-- OUTP/OUTN
             clk_drv <-- seq (CLK 1.6 MHz, PD)      bias <-- IBIAS (1 uA from outside)
 ```
 
@@ -90,10 +93,14 @@ make test
 ```
 
 `make wake` prints the wake-up time, and `make sim BENCH=dc CORNER=ss_cold` runs any bench at one
-corner.
+corner. `make layout` draws the core `crux_front` in Magic, extracts it and prints its clock couplings
+to vgp and vgn; `signoff run signoff/crux_front.toml` checks it with netgen. Two longer runs are make
+targets whose results are recorded in `doc/`: `make mc` runs `dc` at tt and 2.5 V for 30 further
+mismatch draws, and `make crossings` runs each block's shortest bench at the corners between the locked
+ones (`bench/crossings.toml`).
 
-The project needs the tools of the machine image: xschem, ngspice, Yosys with `read_slang`, Tcl with
-tcllib, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` judges
+The project needs the tools of the machine image: xschem, ngspice, Yosys with `read_slang`, Magic,
+netgen, Tcl with tcllib, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` judges
 every row of `signoff/crux_shunt.limits.toml` at every corner and prints one verdict as its last line.
 Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which is the list of what is not met yet.
@@ -108,7 +115,7 @@ The sources are laid out as shown in the table below.
 | `spice/`     | the hand-written levels `crux_opamp` and `crux_shunt`           |
 | `rtl/`       | the sequencer in SystemVerilog                                  |
 | `bench/`     | the sign-off benches, and block testbenches in `bench/blocks/`  |
-| `scripts/`   | synthesis, the netlist converter and the bench measurements     |
+| `scripts/`   | synthesis, the netlist converter, the bench measurements, and the layout, extraction and coupling scripts of `crux_front` |
 | `signoff/`   | the sign-off configuration, the locked limits and `pending`     |
 | `tests/`     | Tcl tests, with own inputs in `tests/cases/`                    |
-| `doc/`       | block ports, the review table, design notes and CPU time        |
+| `doc/`       | block ports, the review table, design notes, CPU time, the sweep records and the layout picture |
