@@ -245,6 +245,31 @@ test post-noise-figures {the switch noise adds by power to the floor} -body {
     list [figure $figures floor_nv %.2f] [figure $figures switch_nv %.3f] [figure $figures noise_nv %.3f]
 } -result {30.00 1.821 30.055}
 
+# --------------------------------------------------------------------------
+# post_front
+# --------------------------------------------------------------------------
+
+# vgp - vgn follows the phase: 4 uV shorted, plus 0.8 of a 1 mV input after 30 us
+proc front_columns {gain} {
+    set phase "(fmod(\$time, 10e-6) < 5e-6 ? 1.0 : -1.0)"
+    return [dict create \
+        vd "$phase * (4e-6 + (\$time <= 30.001e-6 ? 0.0 : $gain * 1e-3))" \
+        v(h1) "fmod(\$time, 10e-6) < 5e-6 ? 1.8 : 0.0"]
+}
+
+set front_params {vcm 2.5 vdiff 1m t_release 2u t_meas 10u t_step 30u t_stop 50u}
+
+test post-front-figures {the phase-locked part is divided by the bridge gain of the same run} -body {
+    set run [make_run front_known $front_params front.dat 50e-6 10e-9 [front_columns 0.8]]
+    set figures [post post_front.tcl $run]
+    list [figure $figures bridge_gain %.3f] [figure $figures offset_uv %.2f]
+} -result {0.800 5.00}
+
+test post-front-gain-range {a bridge gain far below the drawn one fails the run} -body {
+    set run [make_run front_low $front_params front.dat 50e-6 10e-9 [front_columns 0.3]]
+    post post_front.tcl $run
+} -returnCodes error -match glob -result {*out of range*}
+
 foreach name $folders {
     file delete -force [file join [temporaryDirectory] $name]
 }
