@@ -143,24 +143,73 @@ meas tran rs_skew   trig v(rs) val=$&half rise=1 td=55u targ v(rsb) val=$&half f
 * ------------------------------------------------------------------------
 
 * Each switch starts to conduct where its gate drive crosses its own
-* threshold, taken from the device at that time point.
+* threshold, taken from the device at that time point. The PMOS threshold
+* comes out of the model positive, so only its magnitude is used.
 let on_hv_p1 = v(gp1) - v(inp) - @m.xchv.xmp1.msky130_fd_pr__nfet_g5v0d10v5[vth]
 let on_hv_n1 = v(gn1) - v(inn) - @m.xchv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth]
 let on_hv_p2 = v(gp2) - v(inp) - @m.xchv.xmp2.msky130_fd_pr__nfet_g5v0d10v5[vth]
 let on_hv_n2 = v(gn2) - v(inn) - @m.xchv.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vth]
 let on_fb_n1 = v(g1) - v(outn) - @m.xchfb.xmn1.msky130_fd_pr__nfet_01v8_lvt[vth]
-let on_fb_p1 = v(outn) - v(g1b) + @m.xchfb.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth]
+let on_fb_p1 = v(outn) - v(g1b) - abs(@m.xchfb.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth])
 let on_fb_n2 = v(g2) - v(outp) - @m.xchfb.xmn3.msky130_fd_pr__nfet_01v8_lvt[vth]
-let on_fb_p2 = v(outp) - v(g2b) + @m.xchfb.xmp3.msky130_fd_pr__pfet_01v8_lvt[vth]
+let on_fb_p2 = v(outp) - v(g2b) - abs(@m.xchfb.xmp3.msky130_fd_pr__pfet_01v8_lvt[vth])
 
 meas tran t_hv_p1 when on_hv_p1=0 rise=1 td=60u
 meas tran t_hv_n1 when on_hv_n1=0 rise=1 td=60u
-meas tran t_fb_n1 when on_fb_n1=0 rise=1 td=60u
-meas tran t_fb_p1 when on_fb_p1=0 rise=1 td=60u
 meas tran t_hv_p2 when on_hv_p2=0 rise=1 td=60u
 meas tran t_hv_n2 when on_hv_n2=0 rise=1 td=60u
-meas tran t_fb_n2 when on_fb_n2=0 rise=1 td=60u
-meas tran t_fb_p2 when on_fb_p2=0 rise=1 td=60u
+
+* CH_fb gates conduct from their first device on. A device whose drive
+* does not cross its threshold within one chopping period (the phase-2 NMOS
+* at ss_cold) is left out, and its gate is timed on the other device.
+meas tran high_fb_n1 max on_fb_n1 from=60u to=70u
+meas tran high_fb_p1 max on_fb_p1 from=60u to=70u
+meas tran high_fb_n2 max on_fb_n2 from=60u to=70u
+meas tran high_fb_p2 max on_fb_p2 from=60u to=70u
+meas tran low_fb_n1  min on_fb_n1 from=60u to=70u
+meas tran low_fb_p1  min on_fb_p1 from=60u to=70u
+meas tran low_fb_n2  min on_fb_n2 from=60u to=70u
+meas tran low_fb_p2  min on_fb_p2 from=60u to=70u
+
+let fb_n1_on = (high_fb_n1 gt 0) * (low_fb_n1 lt 0)
+let fb_p1_on = (high_fb_p1 gt 0) * (low_fb_p1 lt 0)
+let fb_n2_on = (high_fb_n2 gt 0) * (low_fb_n2 lt 0)
+let fb_p2_on = (high_fb_p2 gt 0) * (low_fb_p2 lt 0)
+
+let first_1 = min(t_hv_p1, t_hv_n1)
+let last_1  = max(t_hv_p1, t_hv_n1)
+let first_2 = min(t_hv_p2, t_hv_n2)
+let last_2  = max(t_hv_p2, t_hv_n2)
+
+if fb_n1_on
+  meas tran t_fb_n1 when on_fb_n1=0 rise=1 td=60u
+  let first_1  = min(first_1, t_fb_n1)
+  let last_1   = max(last_1, t_fb_n1)
+  let fb_n1_ns = 1e9 * (t_fb_n1 - t_hv_p1)
+  echo "fb_n1_ns = $&fb_n1_ns"
+end
+if fb_p1_on
+  meas tran t_fb_p1 when on_fb_p1=0 rise=1 td=60u
+  let first_1  = min(first_1, t_fb_p1)
+  let last_1   = max(last_1, t_fb_p1)
+  let fb_p1_ns = 1e9 * (t_fb_p1 - t_hv_p1)
+  echo "fb_p1_ns = $&fb_p1_ns"
+end
+if fb_n2_on
+  meas tran t_fb_n2 when on_fb_n2=0 rise=1 td=60u
+  let first_2  = min(first_2, t_fb_n2)
+  let last_2   = max(last_2, t_fb_n2)
+  let fb_n2_ns = 1e9 * (t_fb_n2 - t_hv_p2)
+  echo "fb_n2_ns = $&fb_n2_ns"
+end
+if fb_p2_on
+  meas tran t_fb_p2 when on_fb_p2=0 rise=1 td=60u
+  let first_2  = min(first_2, t_fb_p2)
+  let last_2   = max(last_2, t_fb_p2)
+  let fb_p2_ns = 1e9 * (t_fb_p2 - t_hv_p2)
+  echo "fb_p2_ns = $&fb_p2_ns"
+end
+
 meas tran h1_at_on find v(h1) at=$&t_hv_p1
 
 let idd_ua          = idd_a * 1e6
@@ -175,16 +224,8 @@ let smp_after_bias_ns = (t_smp_last - t_bias) * 1e9
 let ready_us        = (t_ready - t_release) * 1e6
 let nov_ns          = 1e9 * min(nov_p12, nov_p21)
 let rs_skew_ns      = 1e9 * rs_skew
-let fb_n1_ns        = 1e9 * (t_fb_n1 - t_hv_p1)
-let fb_p1_ns        = 1e9 * (t_fb_p1 - t_hv_p1)
 let hv_n1_ns        = 1e9 * (t_hv_n1 - t_hv_p1)
-let fb_n2_ns        = 1e9 * (t_fb_n2 - t_hv_p2)
-let fb_p2_ns        = 1e9 * (t_fb_p2 - t_hv_p2)
 let hv_n2_ns        = 1e9 * (t_hv_n2 - t_hv_p2)
-let first_1 = min(min(t_hv_p1, t_hv_n1), min(t_fb_n1, t_fb_p1))
-let last_1  = max(max(t_hv_p1, t_hv_n1), max(t_fb_n1, t_fb_p1))
-let first_2 = min(min(t_hv_p2, t_hv_n2), min(t_fb_n2, t_fb_p2))
-let last_2  = max(max(t_hv_p2, t_hv_n2), max(t_fb_n2, t_fb_p2))
 let skew_1_ns = 1e9 * (last_1 - first_1)
 let skew_2_ns = 1e9 * (last_2 - first_2)
 
@@ -204,15 +245,48 @@ echo "ready_us = $&ready_us"
 echo "nov_ns = $&nov_ns"
 echo "rs_skew_ns = $&rs_skew_ns"
 echo "hv_n1_ns = $&hv_n1_ns"
-echo "fb_n1_ns = $&fb_n1_ns"
-echo "fb_p1_ns = $&fb_p1_ns"
 echo "hv_n2_ns = $&hv_n2_ns"
-echo "fb_n2_ns = $&fb_n2_ns"
-echo "fb_p2_ns = $&fb_p2_ns"
 let h1_at_on_frac = h1_at_on / v(vdd)[0]
 echo "h1_at_on_frac = $&h1_at_on_frac"
-echo "skew_1_ns = $&skew_1_ns"
-echo "skew_2_ns = $&skew_2_ns"
+
+* Device that times each CH_fb gate
+let fb_1_code = fb_n1_on + 2 * fb_p1_on
+let fb_2_code = fb_n2_on + 2 * fb_p2_on
+set fb_1_device = none
+set fb_2_device = none
+if fb_1_code eq 1
+  set fb_1_device = nmos
+end
+if fb_1_code eq 2
+  set fb_1_device = pmos
+end
+if fb_1_code eq 3
+  set fb_1_device = both
+end
+if fb_2_code eq 1
+  set fb_2_device = nmos
+end
+if fb_2_code eq 2
+  set fb_2_device = pmos
+end
+if fb_2_code eq 3
+  set fb_2_device = both
+end
+echo "fb_1_device = $fb_1_device"
+echo "fb_2_device = $fb_2_device"
+
+* With no CH_fb device on, the skew fails rather than come from the HV
+* switches alone.
+if fb_1_code gt 0
+  echo "skew_1_ns = $&skew_1_ns"
+else
+  echo "skew_1_ns = failed"
+end
+if fb_2_code gt 0
+  echo "skew_2_ns = $&skew_2_ns"
+else
+  echo "skew_2_ns = failed"
+end
 .endc
 
 .end
