@@ -158,8 +158,14 @@ a low-threshold inverter. At ff_hot ``rst`` also dropped for about 10 ns at the 
 CH_fb NMOS starts to conduct near the top of its gate edge while the HV switch does so at 0.4 to 0.6 VDD
 of the coupled h1 edge. CH_fb was 3 to 5 ns late at tt. The complementary phases now pass an always-on
 transmission gate, and the g lines are squared up from replica edges by inverters that switch near
-0.4 VDD and 0.6 VDD. The skew where each switch starts to conduct is 0.63 ns at tt, 0.45 ns at ff_hot
-and 1.05 ns at ss_cold in phase 1 (``bench/blocks/clk_drv_tb.sp``, schematic).
+0.4 VDD and 0.6 VDD. The skew where each switch starts to conduct was then 1.05 ns at ss_cold in
+phase 1, because the CH_fb NMOS needs its gate near the top of the swing there and g1 was squared up
+from a 128 fF replica. With replicas of 35 fF (gr) and 75 fF (grb) the skew is 0.30, 0.49 and 0.21 ns in
+phase 1 and 0.40, 0.37 and 0.25 ns in phase 2 at tt, ss_cold and ff_hot (``bench/blocks/clk_drv_tb.sp``,
+schematic). At ss_cold the phase-2 NMOS of CH_fb never conducts, since vddh less its source voltage
+stays 70 mV below its threshold, and that transmission gate runs on its PMOS alone. The testbench first
+took the PMOS turn-on 0.07 to 0.15 ns early, because it added a threshold that the model reports as a
+positive number.
 
 20. First stage starved at the top of its input window
 ======================================================
