@@ -66,8 +66,9 @@ rstrb stbs rsb 100
 * --------------------------------------------------------------------------
 * Input at 0 mV, stepped to +vfs at tplus and swung to -vfs at tminus
 * --------------------------------------------------------------------------
-* A full-scale input present at the release makes the integrator run away
-* (the circuit without the hold does the same), so the swing comes later.
+* The input steps only after the 1 mV settling read. This low-voltage chopper
+* has no reset mode, so an input present through the reset would freeze a DC
+* error on vgp and vgn that no first-stage correction can null.
 vinp  inps 0 pwl(0 {vincm} {tplus} {vincm} {tplus+400n} {vincm+vfs/2} {tminus} {vincm+vfs/2} {tminus+400n} {vincm-vfs/2})
 vinn  inns 0 pwl(0 {vincm} {tplus} {vincm} {tplus+400n} {vincm-vfs/2} {tminus} {vincm-vfs/2} {tminus+400n} {vincm+vfs/2})
 rinp  inps inp 10

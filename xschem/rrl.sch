@@ -66,6 +66,24 @@ C {devices/lab_pin.sym} 620 -430 0 1 {name=l306 lab=VSS}
 C {devices/lab_pin.sym} 620 -460 0 1 {name=l307 lab=VSS}
 T {weak diode, vpc sits about 0.3 V below a Gm5 source gate} 560 -400 0 0 0.2 0.2 {}
 
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -600 0 0 {name=MPB3 W=2 L=2 nf=2 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -630 0 1 {name=l400 lab=VDD}
+C {devices/lab_pin.sym} 1380 -600 0 0 {name=l401 lab=ibr}
+C {devices/lab_pin.sym} 1420 -570 0 1 {name=l402 lab=vbk}
+C {devices/lab_pin.sym} 1420 -600 0 1 {name=l403 lab=VDD}
+T {0.25 uA to vbk} 1360 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -460 0 0 {name=MNK1 W=2 L=4 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -490 0 1 {name=l404 lab=vbk}
+C {devices/lab_pin.sym} 1380 -460 0 0 {name=l405 lab=vbk}
+C {devices/lab_pin.sym} 1420 -430 0 1 {name=l406 lab=vkm}
+C {devices/lab_pin.sym} 1420 -460 0 1 {name=l407 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -360 0 0 {name=MNK2 W=2 L=2 nf=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -390 0 1 {name=l408 lab=vkm}
+C {devices/lab_pin.sym} 1380 -360 0 0 {name=l409 lab=vkm}
+C {devices/lab_pin.sym} 1420 -330 0 1 {name=l410 lab=VSS}
+C {devices/lab_pin.sym} 1420 -360 0 1 {name=l411 lab=VSS}
+T {stacked diodes, so ka sits one vcmr up and M4A stays saturated for ga below 0.9 V} 1360 -300 0 0 0.2 0.2 {}
+
 T {sense capacitors} 700 -720 0 0 0.3 0.3 {}
 T {Cs 0.82 pF per side} 700 -690 0 0 0.2 0.2 {}
 T {Bottom plates on the outputs.} 700 -670 0 0 0.2 0.2 {}
@@ -236,17 +254,17 @@ C {devices/lab_pin.sym} 880 280 0 0 {name=l119 lab=ibr}
 C {devices/lab_pin.sym} 920 310 0 1 {name=l120 lab=jb}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l121 lab=VDD}
 T {1.5 uA per side, one tail each} 940 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 440 0 0 {name=M4A W=16 L=1 nf=4 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 440 0 0 {name=M4A W=8 L=1 nf=2 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 410 0 1 {name=l122 lab=ka}
 C {devices/lab_pin.sym} 680 440 0 0 {name=l123 lab=ga}
 C {devices/lab_pin.sym} 720 470 0 1 {name=l124 lab=s4a}
 C {devices/lab_pin.sym} 720 440 0 1 {name=l125 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 440 0 0 {name=M4B W=16 L=1 nf=4 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 440 0 0 {name=M4B W=8 L=1 nf=2 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 410 0 1 {name=l126 lab=kb}
 C {devices/lab_pin.sym} 880 440 0 0 {name=l127 lab=gb}
 C {devices/lab_pin.sym} 920 470 0 1 {name=l128 lab=s4b}
 C {devices/lab_pin.sym} 920 440 0 1 {name=l129 lab=VSS}
-T {Gm5 about 14 uS} 940 430 0 0 0.2 0.2 {}
+T {Gm5 about 16 uS. W 8 keeps the coupling of ka into the held gate small.} 940 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN4TA W=12 L=2 nf=6 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l130 lab=s4a}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l131 lab=vcmr}
@@ -365,18 +383,18 @@ C {devices/lab_pin.sym} 1820 490 0 1 {name=l252 lab=jb}
 C {devices/lab_pin.sym} 1780 520 0 0 {name=l253 lab=vpc}
 C {devices/lab_pin.sym} 1820 550 0 1 {name=l254 lab=in}
 C {devices/lab_pin.sym} 1820 520 0 1 {name=l255 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 680 0 0 {name=MKNA W=8 L=1 nf=2 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 680 0 0 {name=MKNA W=16 L=4 nf=2 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 650 0 1 {name=l256 lab=ip}
-C {devices/lab_pin.sym} 1580 680 0 0 {name=l257 lab=vbc}
+C {devices/lab_pin.sym} 1580 680 0 0 {name=l257 lab=vbk}
 C {devices/lab_pin.sym} 1620 710 0 1 {name=l258 lab=ka}
 C {devices/lab_pin.sym} 1620 680 0 1 {name=l259 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 680 0 0 {name=MKNB W=8 L=1 nf=2 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 680 0 0 {name=MKNB W=16 L=4 nf=2 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 650 0 1 {name=l260 lab=in}
-C {devices/lab_pin.sym} 1780 680 0 0 {name=l261 lab=vbc}
+C {devices/lab_pin.sym} 1780 680 0 0 {name=l261 lab=vbk}
 C {devices/lab_pin.sym} 1820 710 0 1 {name=l262 lab=kb}
 C {devices/lab_pin.sym} 1820 680 0 1 {name=l263 lab=VSS}
 T {Uncascoded, Gm5 loaded the stage-1 outputs down to 57 dB of gain.} 1600 740 0 0 0.2 0.2 {}
-T {lvt leaves the Gm5 drains above s4 with vbc as gate} 1600 755 0 0 0.2 0.2 {}
+T {L 4 for cascode gain, ka sits between 0.5 and 0.65 V} 1600 755 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1520 280 0 0 {name=Cw_ha m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1520 250 0 1 {name=l264 lab=ha}
 C {devices/lab_pin.sym} 1520 310 0 1 {name=l265 lab=VSS}

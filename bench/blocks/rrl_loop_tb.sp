@@ -5,7 +5,7 @@
 .include ../../build/xschem/cap_bridge.spice
 .include ../../build/xschem/ota_pair.spice
 
-.param vos=1m rrlon=1 tno=5n sh=1 didrrl=0
+.param vos=1m rrlon=1 tno=5n sh=1 didrrl=0 vfs=0
 .param vincm={vdd/2}
 
 * --------------------------------------------------------------------------
@@ -72,8 +72,11 @@ rstrb stbs rsb 100
 * --------------------------------------------------------------------------
 * Input, choppers, bridge and bias of the virtual grounds
 * --------------------------------------------------------------------------
-vinp  inps 0 {vincm}
-vinn  inns 0 {vincm}
+* The input steps at the release, as the chop_hv reset delivers it. An input
+* already present during the reset would freeze a DC error on vgp and vgn
+* through this low-voltage chopper, which the RRL cannot null.
+vinp  inps 0 pwl(0 {vincm} 2n {vincm} 400n {vincm+vfs/2})
+vinn  inns 0 pwl(0 {vincm} 2n {vincm} 400n {vincm-vfs/2})
 rinp  inps inp 10
 rinn  inns inn 10
 xchin inp inn cp cn p1 p1b p2 p2b 0 vdd vcm vdd 0 chop_lv
@@ -93,7 +96,7 @@ imm   vdd  xamp.xrrl.wa dc {didrrl}
 clp   outp 0 20p
 cln   outn 0 20p
 
-.save v(outp) v(outn) v(xamp.xrrl.ya) v(xamp.xrrl.yb) i(vdd)
+.save v(outp) v(outn) v(xamp.xrrl.ya) v(xamp.xrrl.yb) v(xamp.xrrl.ga) v(xamp.xrrl.gb) i(vdd)
 
 .control
 set num_threads=1
@@ -221,5 +224,32 @@ let vdo = v(outp) - v(outn)
 meas tran vmm_held avg vdo from=130u to=150u
 let offset_mm_held_uv = 1e6 * vmm_held / 20
 echo "offset_mm_held_uv = $&offset_mm_held_uv"
+
+* --------------------------------------------------------------------------
+* Full-scale input arriving at the release
+* --------------------------------------------------------------------------
+alterparam didrrl=0
+alterparam vfs=30m
+reset
+tran 10n 150u 0 50n
+let vdo = v(outp) - v(outn)
+let vheld = v(xamp.xrrl.ga) - v(xamp.xrrl.gb)
+let yamin = vecmin(v(xamp.xrrl.ya))
+let ybmin = vecmin(v(xamp.xrrl.yb))
+let ymin = yamin
+if ybmin < ymin
+  let ymin = ybmin
+end
+let yfloor_mv = 1e3 * ymin
+meas tran fs_last avg vdo from=140u to=150u
+meas tran fs_prev avg vdo from=130u to=140u
+meas tran held_fs avg vheld from=130u to=150u
+let fs_gain = fs_last / 30m
+let fs_drift_uv = 1e6 * (fs_last - fs_prev) / 20
+let held_fs_mv = 1e3 * held_fs
+echo "fs_gain = $&fs_gain"
+echo "fs_drift_uv = $&fs_drift_uv"
+echo "held_fs_mv = $&held_fs_mv"
+echo "yfloor_mv = $&yfloor_mv"
 .endc
 .end
