@@ -315,6 +315,15 @@ proc measure::single_release {t y level after} {
 # Output
 # --------------------------------------------------------------------------
 
+# Runs the body of a post script. An error prints its message alone on
+# stderr and exits 1, so that the run's log names the check that failed.
+proc measure::run {body} {
+    if {[catch {uplevel #0 $body} message]} {
+        puts stderr "[file tail $::argv0]: $message"
+        exit 1
+    }
+}
+
 proc measure::figure {name value {format %.6g}} {
     puts "$name = [format $format $value]"
 }
