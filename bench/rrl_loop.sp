@@ -187,6 +187,19 @@ else
   echo "ripple envelope not settled, tau_us not measured"
 end
 
+* Damping of the RRL and the main loop together: a single real pole gives
+* the same time constant from both period ratios, and ringing does not.
+if r10 * r20 > 0
+  if r20 * r30 > 0
+    if r10 / r20 > 1
+      if r20 / r30 > 1
+        let tau_spread_pct = 100 * abs(10u / ln(r10 / r20) - 10u / ln(r20 / r30)) / (10u / ln(r20 / r30))
+        echo "tau_spread_pct = $&tau_spread_pct"
+      end
+    end
+  end
+end
+
 * held Gm5 input before and after the steps
 meas tran held_pre_max max vheld from=25u to=35u
 meas tran held_pre_min min vheld from=25u to=35u
