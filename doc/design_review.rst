@@ -145,9 +145,9 @@ A second reading of the plan found the cases below. They are listed with the sam
      - margin risk
      - ``loop`` holds the RRL integrator in reset. A chopped transient row for the damping of both
        loops is still to come.
-     - ``loop`` holds rrst high. ``bench/blocks/rrl_loop_tb.sp`` runs the chopped loop with a 1 mV
-       offset and the RRL released, and shows no ringing at any corner (time constant 12.7 to 15.4 us).
-       It is a block testbench, not a sign-off row yet (``rrl_damping``).
+     - ``loop`` holds rrst high. The ``rrl`` bench runs the chopped loop with a 1 mV first-stage offset
+       and the RRL released; own rows ``rrl_tau`` (at most 16 us) and ``rrl_damping`` (the time
+       constants of two consecutive periods agree within 25 %, which ringing breaks) at every corner.
 
 3. Review of the first circuit
 =============================
