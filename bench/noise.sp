@@ -24,6 +24,12 @@ Coutp  outp  0     20p
 Coutn  outn  0     20p
 xchfb  outn outp fp fn p1 p1b p2 p2b rst rstb vcmr vdd 0 chop_lv
 
+* The held loop has no DC path through Cfb, so the operating point is that
+* of an open-loop opamp and often fails to converge. 100 Gohm across each
+* Cfb closes it at DC and adds about 0.1 nV/rtHz at 100 kHz.
+Rdcp   fp    vgp   100G
+Rdcn   fn    vgn   100G
+
 * held input chopper at the same common mode, about 1 uA through each
 * on-switch from a node 0.1 V below
 Vswp   swps  0     {vcm}
@@ -36,14 +42,9 @@ Vlow   swlo  0     {vcm-0.1}
 Rlp    swcp  swlo  100k
 Rln    swcn  swlo  100k
 
-* Start the operating point with the held gates at their bias, because
-* Newton does not find it from zero.
-.nodeset v(gp1)={vcm+vgate} v(gn1)={vcm+vgate} v(grb)={vcm+vgate}
-.nodeset v(gp2)={vcm} v(gn2)={vcm} v(gr)={vcm}
-
 * More Newton iterations for the operating point; the gmin steps then find
 * it at every corner.
-.option itl1=1000
+.option itl1=5000 itl2=500
 
 .control
 op

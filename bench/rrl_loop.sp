@@ -111,22 +111,28 @@ dc vyd -200m 200m 2m
 let iout = i(vln) - i(vlp)
 let slope = deriv(iout)
 let half = slope / slope[100]
-let lin_mv = 0
+* A slope that stays above half over the sweep counts as the sweep's end,
+* 200 mV, which is then a lower bound.
+let lin_mv = 200
+let found = 0
 let k = 100
 while k < 200
   if half[k] < 0.5
-    if lin_mv = 0
+    if found = 0
       let lin_mv = 1e3 * v(yd)[k]
+      let found = 1
     end
   end
   let k = k + 1
 end
+let lin_neg_mv = 200
+let found = 0
 let k = 100
-let lin_neg_mv = 0
 while k > 0
   if half[k] < 0.5
-    if lin_neg_mv = 0
+    if found = 0
       let lin_neg_mv = -1e3 * v(yd)[k]
+      let found = 1
     end
   end
   let k = k - 1

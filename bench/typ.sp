@@ -16,7 +16,10 @@ Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     pwl(0 {vcm} {t_step} {vcm} {t_step+100n} {vcm+vstep/2})
 Vinn   inns  0     pwl(0 {vcm} {t_step} {vcm} {t_step+100n} {vcm-vstep/2})
 
-.tran 100n {t_stop}
+* A 10 ns step limit, because after a step of 60 to 80 ns onto a clock
+* breakpoint the trapezoidal rule flips the transistor flip-flops of the
+* sequencer before their clock moves, and the counter loses counts.
+.tran 100n {t_stop} 0 10n
 
 .control
 set wr_singlescale

@@ -16,7 +16,10 @@ Vinp   inps  0     {vcm+vin/2}
 Vinn   inns  0     {vcm-vin/2}
 
 .save v(xdut.rst_bias) v(xdut.xcore.rst)
-.tran 100n {t_stop}
+* A 10 ns step limit, because after a step of 60 to 80 ns onto a clock
+* breakpoint the trapezoidal rule flips the transistor flip-flops of the
+* sequencer before their clock moves, and the counter loses counts.
+.tran 100n {t_stop} 0 10n
 
 * Raw points, no linearize: the supply current is mostly nanosecond edges,
 * and the chopping spikes would alias into the period means.
