@@ -202,3 +202,49 @@ up to -17 fF on the clock nets next to the primitive cells, so the extraction ru
 After the +30 to -30 mV swing, one of five samples at tt still moved by 105 uV at the output between
 the last two chopping periods of the plateau (``dc``, schematic with the drawn front end extracted),
 against the 100 uV that the settling check allows. The plateau was lengthened by one period.
+
+24. First-stage gain lost to the RRL output
+===========================================
+
+With the RRL output stage attached, the first-stage gain fell from 78 to 59 dB at tt (``gm1``,
+schematic). The Gm5 NMOS cascodes took their gate from ``vbc``, which left their source node at 0.33 V
+and the Gm5 pair in triode, so the RRL presented about 5 Mohm at the stage-1 outputs. The cascodes now
+have their own bias stack (``vbk``, source node at 0.52 to 0.65 V), are regular-threshold devices of
+16/4 um, and the Gm5 pair is halved to 8/1 um. The gain with the RRL is 77.4, 75.3 and 77.3 dB at tt,
+ss_cold and ff_hot, and the gain error of ``dc`` fell from 0.45 to 0.6 % to below 0.1 % at tt, because
+the loop gain had fallen with the first-stage gain.
+
+25. A block testbench that froze the input on vgp and vgn
+=========================================================
+
+The chopped RRL testbench ran away to a rail with +30 mV at the release. Its input chopper is a
+low-voltage ``chop_lv`` without the reset mode of ``chop_hv``, so an input present through the reset
+left about 24 mV on vgp and vgn, which Gm5 cannot cancel. With the input stepped at the release, as the
+zero-differential reset of ``chop_hv`` delivers it, the RRL recovers at every corner
+(``bench/blocks/rrl_loop_tb.sp``, schematic). The ``wake`` bench of the whole amplifier never showed it.
+
+26. Sequencer flip-flops flipped by the time step
+=================================================
+
+In ``wake`` and ``typ`` with the transistor sequencer, ``ch`` missed toggles (at 67.5, 78.1 and
+122.5 us in one run at tt), the counter lost six counts, and the settling checks failed. The flip-flops'
+internal nodes jumped in the first step after a rising CLK breakpoint that followed a step of 60 to
+80 ns, before ``sclk`` moved, with the alternating ringing of the trapezoidal rule. ``vddl`` sagged only
+as a result. Wire loads on every sequencer net did not remove it, and a 10 ns step limit did. The two
+benches now set that limit, which costs about 1.6 times the time points. The extra chop edge and
+second reset of the first circuit at ff_hot with 5 V were very likely the same artefact.
+
+27. Noise bench without a DC loop
+=================================
+
+The held noise bench has no DC path through Cfb, so its operating point is that of the open-loop
+opamp. It converged at the three locked corners only after the node shunts were removed, and failed
+again at two of the crossing corners. 100 Gohm across each Cfb closes the loop at DC, as in ``loop``,
+and the operating point now converges at all seven corners (``make crossings``).
+
+28. Gm5 range beyond the sweep
+==============================
+
+At ff_hot with slow passives, the degenerated Gm5 stayed linear over the whole +-200 mV sweep of the
+``rrl`` bench, and the search returned 0 mV, so the headroom row read -23 mV. A slope that never falls to
+half now counts as the sweep's end, 200 mV, a lower bound.
