@@ -2,107 +2,109 @@
 .. cpu_time.rst : simulation time of the benches and of CI
 .. ==========================================================================
 
-=====================
+===================
 crux-shunt CPU time
-=====================
+===================
 
 1. Simulation rate
 ==================
 
-The whole amplifier is simulated in ngspice with one thread per run, ``reltol=1e-4`` and a 100 ns
-step limit. The table below lists the runs that were timed on this 8-core machine while other
-simulations shared it, so the wall times are upper bounds. Every run is of the schematic.
+The whole amplifier is simulated in ngspice with one thread per run and ``reltol=1e-4``, which the
+offset allocation needs for its 5 uV numerical floor (with no mismatch ``dc`` reads 0.01 uV at tt). The
+1.6 MHz clock sets the time step. In a 30 us window of ``dc`` at tt (co-simulated sequencer, schematic,
+one run alone on this 8-core machine), 70 % of the time points lie within 3 ns after a CLK edge, about
+30 points an edge, although only one CLK edge in 16 moves the chopper. The table below lists the
+settings that were tried on that window.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Sequencer
-     - Simulated (us)
-     - CPU (s)
-   * - ``typ`` at tt, t_stop 165 us (before the benches were shortened)
-     - transistors
-     - 165
-     - 1257
-   * - ``wake`` at tt, vcm 0 and 5 V in parallel, t_stop 170 us
-     - transistors
-     - 170
-     - 1432 each
-   * - ``dc`` at tt, cut to 40 us
-     - transistors
-     - 40
-     - 338
-   * - ``dc`` at tt, cut to 40 us
-     - Icarus through ``d_cosim``
-     - 40
-     - 107
+   * - Setting
+     - Time points
+     - Analysis (s)
+     - Adopted
+   * - as before (ngspice lowers ``trtol`` to 1 for any XSPICE device)
+     - 8742
+     - 24.2
+     - no
+   * - ``set xtrtol=7``, the default of every other bench
+     - 5496
+     - 17.4
+     - yes, ``dc`` and ``cmrr``
+   * - 20 ns CLK edges in place of 2 ns
+     - 9597
+     - 26.3
+     - no
+   * - a smooth clock without breakpoints (tanh of a sine, 2 ns edges)
+     - 3941
+     - 15.4
+     - no, no faster
 
-The transistor sequencer is about 60 % of the device evaluations, and the 1.6 MHz clock edges set most
-of the time steps. Co-simulating the same gate netlist in Icarus through ``d_cosim`` runs ``dc`` 3.2
-times faster. ``dc`` and ``cmrr`` therefore use ``spice/crux_shunt_cosim.spice``, while ``wake`` and
-``typ`` keep the transistor sequencer, whose leakage and edges are counted in the supply currents.
+The transistor sequencer of ``typ`` and ``wake`` needs a 10 ns step limit (design note 26), which costs
+about 1.6 times the time points of those two benches.
 
-A 15 us window after the release was also run with other settings. ``reltol=1e-3`` took 64 % of the
-time of ``reltol=1e-4``, and a 100 ns step limit in place of 10 ns took 84 %. The step limit was
-raised. The tolerance was kept, because the offset allocation holds 5 uV for the numerical floor.
+2. Timed sign-off run
+=====================
 
-2. Timed sign-off runs
-======================
-
-The first whole ``signoff run`` of the configuration (a clean clone under ``.ci/run``) timed every
-run. The table below lists one run of each bench, as wall time with up to eight runs sharing the
-eight cores, from the schematic.
+The ``.ci/run`` of commit 98c46ca on a clean clone, with an empty HOME, took 51.5 minutes of wall time
+on 8 cores. The table below gives the summed and longest run time of each bench of
+``signoff/crux_shunt.toml``, taken from the run folders, with up to eight runs sharing the cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Sequencer
+     - Runs
      - Simulated (us)
-     - tt (s)
-     - ss_cold (s)
-     - ff_hot (s)
+     - Summed (min)
+     - Longest run (min)
+     - Budget a run (min)
    * - ``dc``
-     - ``d_cosim``
-     - 120
-     - 326
-     - 303
-     - 332
-   * - ``cmrr``
-     - ``d_cosim``
-     - 125
-     - 315
-     - 312
-     - 306
-   * - ``typ``
-     - transistors
-     - 90
-     - 882
-     -
-     -
+     - 45
+     - 234
+     - 188.8
+     - 5.4
+     - 15
    * - ``wake``
-     - transistors
+     - 6
      - 135
-     - 925
-     -
-     -
+     - 74.9
+     - 13.6
+     - 45
+   * - ``cmrr``
+     - 15
+     - 222
+     - 55.3
+     - 4.2
+     - 15
+   * - ``typ``
+     - 3
+     - 166
+     - 49.0
+     - 17.0
+     - 45
+   * - ``rrl``
+     - 3
+     - 60
+     - 7.8
+     - 3.1
+     - 10
    * - ``noise``, ``loop``, ``gm1``
-     - none
+     - 9
      - ``.noise`` and ``.ac``
-     - 9, 11, 1
-     -
-     -
+     - 1.0
+     - 0.2
+     - 5
 
-The configuration asks for 3 ``typ``, 45 ``dc``, 15 ``cmrr``, 6 ``wake`` and 9 small-signal runs, about
-6 CPU-hours in all. In that first run the ``typ`` and ``wake`` runs at ss_cold and ff_hot were not
-simulated, because the sequencer was given as a plain netlist, which signoff takes at one corner only.
+The summed run time of the whole sign-off is 377 minutes, above the 200 minutes that keep it within
+CI's 120 minutes on a 2-core machine. The settled-state rule roughly doubled the length of ``dc`` and
+``cmrr``, and ``dc`` alone takes half of the time. The drawn core's configuration took under a minute.
+signoff dispatches the runs in the order of the rows of the locked limits, so the ``wake`` runs start
+after ``dc`` and ``cmrr`` and leave a tail of about 12 minutes.
 
-3. Whole CI run
-===============
+3. Whole CI runs
+================
 
-The first whole run of ``.ci/run`` on 8 cores took 55 minutes of wall time and 351 minutes of CPU,
-without the four ``wake`` and two ``typ`` runs named above. The second, with every run, took 56
-minutes of wall time and 402 minutes of CPU, because the ``typ`` runs at ss_cold and ff_hot overlap
-``dc`` and the six ``wake`` runs overlap each other at the end. This is above the 30-minute aim and
-within the 120 minutes that CI allows. The remaining levers are a shorter ``wake``, whose transistor
-sequencer dominates the last 20 minutes, and the co-simulated sequencer in ``typ``.
+The first circuit's whole ``.ci/run`` took 55 minutes of wall time and 351 minutes of CPU, and 56 and
+402 minutes with every run. The run of commit 98c46ca, with the settled benches and the extracted core,
+took 51.5 minutes of wall time and 362 minutes of user CPU.
