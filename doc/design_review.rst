@@ -66,7 +66,7 @@ named beside it.
      - margin risk
      - One ``dc`` and one ``cmrr`` run timed at tt and ss_cold before the benches were fixed.
      - ``doc/cpu_time.rst``. The transistor sequencer made ``dc`` too slow, so ``dc`` and ``cmrr``
-       co-simulate the gate netlist through ``d_cosim`` (3.2 times faster).
+       co-simulate the gate netlist through ``d_cosim`` (3.2 times faster), with ``set xtrtol=7``.
    * - R7
      - Skew between the input and feedback choppers adds 0.04 % of gain error per ns.
      - margin risk
@@ -184,9 +184,10 @@ bench or run that covers it.
      - The wake-up figure could not say "not settled", and an extra chop edge and a second reset at
        ff_hot with 5 V put a reset into the final window.
      - high
-     - With the READY latch gone the extra edge and second reset no longer occur (``wake`` at ff_hot,
-       5 V, with the sequencer state saved). The post script fails on a second reset, a READY that
-       falls again, or an output that never settles, and reads its final window two periods after READY.
+     - The lost counts came from the trapezoidal rule flipping the transistor flip-flops after a long
+       step onto a clock breakpoint; ``typ`` and ``wake`` now set a 10 ns step limit (design note 26).
+       The post script fails on a second reset, a READY that falls again, or an output that never
+       settles, and reads its final window two periods after READY.
      - ``wake`` at every corner; ``tests/post.test`` and ``tests/measure.test`` (never-settling
        records, second reset).
    * - C4
@@ -282,7 +283,8 @@ The revised plan was read once more against the cases above. The table lists wha
      - high
      - Plateaus last only as long as the settling check needs, and the co-simulated benches keep the
        default transient tolerance (``set xtrtol=7``).
-     - ``doc/cpu_time.rst`` records every whole CI run.
+     - ``doc/cpu_time.rst`` records every whole CI run. The summed run time is still 377 minutes
+       against the 200-minute budget (``cpu_budget`` in ``signoff/pending``).
    * - D3
      - Four time constants fail the 5 uV check after a full-scale swing.
      - medium
