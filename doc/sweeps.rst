@@ -41,7 +41,10 @@ The first run of ``gm1``, ``loop``, ``rrl`` and ``noise`` (commit 36d88a7, schem
 failures. The ``noise`` bench found no operating point at any crossing (note 27), and the ``rrl`` bench
 read a Gm5 range of 0 mV at ff_hot_slow_passives because its search ended at the sweep (note 28). Both
 benches were mended and run again on commit 98c46ca, the noise bench at the three locked corners as well.
-The table below gives the figures after the fixes, every one from the schematic.
+The whole amplifier's ``typ`` (transistor sequencer, extracted ``crux_front``) ran at the four crossings
+on commit 98c46ca; a first attempt that shared the machine with the sign-off run timed out after 45
+minutes a run and was repeated alone. The table below gives the figures after the fixes, from the
+schematic except for the extracted front end in ``typ``.
 
 ====================================  ==========  =======================  =======================  =======================  =======================
 Row (bench)                           Limit       ss_cold_high_supply      ff_hot_low_supply        ss_cold_fast_passives    ff_hot_slow_passives
@@ -54,6 +57,7 @@ switch_bias_loop (loop), mV           >= 0        431                      186  
 rrl_tau (rrl), us                     <= 16       13.0                     10.8                     9.1                      14.9
 rrl_damping (rrl), %                  <= 25       8.7                      11.7                     15.3                     5.8
 rrl_headroom (rrl), mV                >= 0        134                      153                      118                      177
+function (typ), V/V                   19.9-20.1   19.992                   19.984                   19.973                   19.989
 noise (noise), nV/rtHz, estimate      <= 60       29.1                     36.4                     30.3                     35.1
 switch_bias_noise (noise), mV         >= 0        464                      213                      159                      492
 ====================================  ==========  =======================  =======================  =======================  =======================
