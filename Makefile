@@ -14,6 +14,7 @@ LEAVES     := chop_hv cap_bridge pseudo_res ota_pair ota_stage1 chop_lv \
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
 .PHONY: all netlist seq casecheck build layout picture typ wake sim mc crossings tcltest signoff test clean
+.PHONY: plots datasheet
 
 all: build
 
@@ -103,6 +104,27 @@ crossings: build
 	@mkdir -p runs
 	signoff sim bench/crossings.toml gm1 loop rrl noise typ --corner $(CROSSINGS) --samples 0 \
 	    --out runs/crossings | tee runs/crossings.log
+
+# --------------------------------------------------------------------------
+# Datasheet curves and row table
+# --------------------------------------------------------------------------
+
+plots: build
+	@mkdir -p runs
+	signoff sim $(CONFIG) typ --corner tt --samples 0 --out runs/plots/typ > runs/plots_typ.log
+	signoff sim $(CONFIG) wake --corner tt --samples 0 --at vcm=0 --out runs/plots/wake > runs/plots_wake.log
+	signoff sim $(CONFIG) loop --corner tt --samples 0 --out runs/plots/loop > runs/plots_loop.log
+	tclsh scripts/plot_curves.tcl step runs/plots/typ/spec/typ/tt doc/typ_step.png
+	tclsh scripts/plot_curves.tcl wake runs/plots/wake/spec/wake/tt_vcm_0.0 doc/wake_ready.png
+	tclsh scripts/plot_curves.tcl loop runs/plots/loop/spec/loop/tt doc/loop_gain.png
+
+# RUN names the sign-off run whose figures fill the table (a commit, say).
+VALUES     ?= build/signoff/crux_shunt/spec/values.csv
+
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: give RUN=name of the sign-off run"; exit 1; }
+	tclsh scripts/datasheet_table.tcl $(RUN) doc/datasheet_rows.rst \
+	    $(VALUES) signoff/crux_shunt.limits.toml signoff/crux_shunt.toml
 
 # --------------------------------------------------------------------------
 # Tests and sign-off

@@ -108,3 +108,37 @@ after ``dc`` and ``cmrr`` and leave a tail of about 12 minutes.
 The first circuit's whole ``.ci/run`` took 55 minutes of wall time and 351 minutes of CPU, and 56 and
 402 minutes with every run. The run of commit 98c46ca, with the settled benches and the extracted core,
 took 51.5 minutes of wall time and 362 minutes of user CPU.
+
+4. Attempts on the summed run time
+==================================
+
+The summed run time has stayed above its 200 minutes in three recorded attempts, listed below with what
+each changed. The figures of the third come from hand runs of the first 40 us of ``wake`` at tt (the
+deck of ``signoff sim ... wake --corner tt --at vcm=0``, shortened, one run beside five others on this
+8-core machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - 1. ``set xtrtol=7`` in the co-simulated benches
+     - 1.6 times fewer time points in ``dc`` and ``cmrr``, adopted (section 1)
+   * - 2. clock edges of 20 ns, and a smooth clock without breakpoints
+     - 9597 and 3941 time points against 8742 in a 30 us window of ``dc``, the analysis no faster
+       (section 1), not adopted
+   * - 3. ``.option bypass=1``, Gear integration, and the transistor sequencer without its step limit
+     - 7854 points in 103.6 s, 6401 points in 117.4 s, and 4829 points in 95.7 s, against 7851 points in
+       104.8 s as it stands. Only the last is faster, by 9 %, and it loses sequencer counts (design note 26).
+       None adopted
+
+The profile of that window (``rusage all``, 25 us) shows why the time step is not the lever. The device
+load takes 64 % of the analysis, the matrix factor 21 % and the solve 7 %, over 5461 circuit equations at
+3.1 Newton iterations per time point. Of the 1030 transistors about 580 are the kit cells of the
+sequencer, which make a ``wake`` or ``typ`` time point about four times as costly as one of ``dc``.
+The 45 ``dc`` runs (five samples at three corners and three common modes) each need about 100 us to
+READY and two plateaus that settle to 5 uV in 58 us each, and in the run of commit 98c46ca every plateau
+of every sample reached that tolerance only in its last one or two periods. Neither the count nor the length of
+the runs can therefore shrink without weakening a row, so the sign-off stays above 200 minutes of summed
+run time. Divided over 2 cores, the 377 minutes of that run would take about 190 minutes of wall time,
+above CI's 120.

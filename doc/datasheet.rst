@@ -1,0 +1,171 @@
+.. ==========================================================================
+.. datasheet.rst : crux-shunt datasheet
+.. ==========================================================================
+
+======================================================
+crux-shunt: chopper instrumentation amplifier, SKY130
+======================================================
+
+1. Description
+==============
+
+crux-shunt is a capacitively coupled chopper instrumentation amplifier, delivered as a hard macro on
+SKY130. It reads the drop across a milliohm shunt in a processor supply rail for on-die power telemetry,
+with a gain of 20 and an untrimmed input offset of at most 50 uV at a common mode anywhere from 0 to 5 V.
+The input capacitors block the common mode, so every active circuit runs from one supply of 1.62 to
+1.98 V. The amplifier powers down between telemetry windows and wakes into a defined, settled state,
+which it flags with READY.
+
+A floating chopper of g5v0d10v5 NMOS switches in isolated p-wells, driven through capacitors, chops the
+input at 100 kHz. A bridge of MIM units (20 Cin units to one Cfb unit per side) sets the gain. A
+three-stage nested-Miller opamp, demodulated after its first stage, integrates the error into 20 pF per
+output, and an AC-coupled ripple-reduction loop (RRL) cancels the first-stage offset. The RRL samples
+its integrator at mid half-period and holds it, so that its own mismatch leaves no offset. A small
+synthesised sequencer divides the 1.6 MHz clock into the chopping phase and runs the wake-up sequence.
+A range detector on the opamp inputs repeats that sequence when a common-mode step drives them out of
+the first stage's window. The design follows *Capacitively-Coupled Chopper Amplifiers* (Fan, Makinwa,
+Huijsing), chapters 4 to 6.
+
+2. Block diagram
+================
+
+The signal path and its control are shown below. The drawn core ``crux_front`` holds the input
+chopper, the capacitor bridge and the input pair.
+
+.. code-block:: text
+
+               +-------------------- crux_front (drawn) -----------+
+    INP --10R--+                  cap_bridge                    crux_opamp
+               |  +----------+   Cin 20u   vgp  +----------+ +------+ +--------+ +--------+
+    shunt      +--| chop_hv  |---||------+--o--| ota_pair |-|stage1|-| CH_out |-|stage2, |-+-> OUTP
+               |  |(floating)|---||---+  |     +----------+ +------+ +--------+ |out,CMFB| |
+    INN --10R--+  +----------+        |  |  vgn      ^          ^              +--------+ +-> OUTN
+                     ^ h1 h2 hr       |  +-pseudo_res (vref, reset, clamps), cm_det       |
+                     |                +--||--Cfb 1u--+--CH_fb (chop_lv, reset to vcm)-----+
+                     |                                 rrl (sampled hold) <--Cs-- OUTP/OUTN
+               clk_drv <-- seq (CLK 1.6 MHz, PD)      bias <-- IBIAS (1 uA from outside)
+
+3. Ports
+========
+
+The macro has the ports in the table below, in the order of its subcircuit.
+
+=======  =========  ===============  ==========================================================
+Port     Direction  Level            Function
+=======  =========  ===============  ==========================================================
+INP      in         -0.03 to 5.03 V  shunt high side, 10 ohm source
+INN      in         -0.03 to 5.03 V  shunt low side, 10 ohm source
+OUTP     out        VDD/2 +- 0.3 V   differential output, 20 pF to VSS, VSS in power-down
+OUTN     out        VDD/2 +- 0.3 V   differential output, 20 pF to VSS, VSS in power-down
+CLK      in         0/VDD            1.6 MHz clock, keeps running in power-down
+PD       in         0/VDD            power-down, active high, asynchronous
+READY    out        0/VDD            high once the output has settled after PD is released
+IBIAS    in         up to VDD        1 uA sourced into the pin while awake, open in power-down
+VDD      supply     1.62 to 1.98 V   single supply
+VSS      supply     0 V              ground and substrate
+=======  =========  ===============  ==========================================================
+
+4. Operating conditions
+=======================
+
+Every figure of section 5 holds over the conditions in the table below.
+
+==============================  ====================  ==============================================
+Condition                       Range                 Note
+==============================  ====================  ==============================================
+Supply VDD                      1.62 to 1.98 V
+Temperature                     0 to 100 C
+Input common mode               0 to 5 V              INP and INN together
+Differential input              -30 to +30 mV         full scale, output +-0.6 V
+Source resistance               10 ohm per side
+Load                            20 pF per output      to VSS
+Clock                           1.6 MHz, 0/VDD        divided by 16 into the 100 kHz chopping phase
+Bias current                    1 uA into IBIAS       from an external PMOS mirror
+==============================  ====================  ==============================================
+
+The corners of the sign-off are tt (typical process, 1.8 V, 27 C), ss_cold (slow process, 1.62 V, 0 C,
+high resistance and capacitance) and ff_hot (fast process, 1.98 V, 100 C, low resistance and
+capacitance).
+
+5. Electrical characteristics
+=============================
+
+The table below gives every row of the sign-off with its limit and its worst figure at each corner,
+over every mismatch sample and common mode that the row runs. Rows marked stretch gate nothing. The
+source column says where each figure comes from. "Extracted core" means the whole amplifier with the
+drawn ``crux_front`` as its extracted layout and every other block as schematic. "Schematic" means
+block or loop benches on the schematic leaves, which bias inner nets of the front end or avoid the kit's
+negative noise of an on g5v0d10v5 switch. "Model" means the real-number model with parameters from
+block simulations at the same corner. In ``dc``, ``cmrr`` and ``cm_step`` the synthesised sequencer is
+co-simulated in Icarus through ideal XSPICE bridges, while ``typ`` and ``wake`` simulate its kit cells as
+transistors. The noise is an estimate from the white floor of ``.noise`` on the unchopped loop with the
+input switches' on-resistance noise added, because ngspice has no periodic noise analysis.
+
+.. include:: datasheet_rows.rst
+
+The drawn core is also judged alone on its extracted layout (``signoff/crux_front.toml``), where the row
+``front_offset`` reads the input-referred offset that clock coupling and charge injection put on vgp and
+vgn. Its figures and the open items of the sign-off are listed in section 9.
+
+6. Typical curves
+=================
+
+Each curve below comes from one bench run at tt and names it. The plots are made by
+``scripts/plot_curves.tcl`` (``make plots``) from the run folders of ``signoff sim``.
+
+.. figure:: typ_step.png
+
+   Step response, 20 mV at a 2.5 V common mode, after a wake-up (``typ`` at tt, extracted core).
+
+.. figure:: wake_ready.png
+
+   Wake-up with +30 mV held through power-down, PD released at 20 us, READY and the analog reset
+   (``wake`` at tt and 0 V common mode, extracted core).
+
+.. figure:: loop_gain.png
+
+   Loop gain of the differential loop at gain 20 into 20 pF per output, choppers held in phase 1
+   (``loop`` at tt, schematic).
+
+.. figure:: model_spectrum.png
+
+   Output spectrum of a one-second record (model, parameters from the block simulations at tt).
+
+.. figure:: crux_front_layout.png
+
+   Layout of the drawn core ``crux_front`` (``make layout``, Magic).
+
+7. Power-down and wake-up
+=========================
+
+With PD high the bias is cut and IBIAS is left open, the header in ``clk_drv`` switches the logic
+supply off, the outputs are clamped to VSS and READY is low. The reset switches hold vgp and vgn at
+Vref, which collapses to VSS, and the RRL integrator is shorted. CLK keeps running, so only always-on
+gate capacitance toggles.
+
+When PD falls, the logic supply and the bias come up within 2 us, and the sequencer's reset is released
+through a two-flop synchroniser. The zero-differential reset holds both Cin input plates on INN, the
+Cfb output plates at VCM and the differential output at zero for two chopping periods, and is released
+in the middle of a half-period, so that the input arrives as an ordinary step. READY rises nine
+chopping periods after the reset, about 91 us after PD falls, when the output has settled to within a
+small fraction of 0.1 % of full scale. A PD pulse of any length restarts the whole sequence, and so does
+a supply ramp with PD low, through the power-on reset in ``clk_drv``.
+
+8. Restrictions of use
+======================
+
+CLK must keep running while the amplifier is awake. If it stops, READY stays high while the output
+drifts, because no missing-clock detector is built yet.
+
+The input common mode may move while the amplifier is awake only slowly. A step or a fast ramp couples
+through Cin onto vgp and vgn and moves them out of the first stage's window. The range detector then
+drops READY and repeats the reset sequence, and the output is valid again when READY rises.
+
+A differential input beyond the full scale of +-30 mV drives the output into its swing limits.
+
+9. Sign-off status
+==================
+
+The sign-off runs in CI on every landing (``make test``). What is not met is listed in
+``signoff/pending``, each item with its reason. The summed run time of a whole sign-off is recorded in
+``doc/cpu_time.rst``.
