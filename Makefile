@@ -105,6 +105,18 @@ crossings: build
 	    --out runs/crossings | tee runs/crossings.log
 
 # --------------------------------------------------------------------------
+# Sequencer testbench in Icarus, and its OpenROAD flow
+# --------------------------------------------------------------------------
+
+.PHONY: seq_tb seq_flow
+
+seq_tb:
+	tclsh scripts/seq_tb.tcl
+
+seq_flow:
+	tclsh scripts/seq_flow.tcl
+
+# --------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------
 
