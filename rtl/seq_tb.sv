@@ -103,8 +103,8 @@ module seq_tb;
     // Reference sequence
     // ----------------------------------------------------------------------
 
-    // cycle counts the clock edges that seq has seen since its reset fell.
-    // Every output is then a function of cycle alone, and of nothing in seq.
+    // cycle counts the clock edges that seq has seen since its reset fell,
+    // and each expected output is a function of that count alone.
 
     function automatic logic expect_ch(input int cycle);
         return cycle >= SYNC_CYCLES &&
@@ -112,7 +112,7 @@ module seq_tb;
     endfunction
 
     function automatic logic expect_rst_bias(input int cycle);
-        return cycle < SYNC_CYCLES + N_RST * CHOP_CYCLES + CHOP_CYCLES / 4;
+        return cycle < RELEASE_CYCLE;
     endfunction
 
     function automatic logic expect_rst_hv(input int cycle);
@@ -120,7 +120,7 @@ module seq_tb;
     endfunction
 
     function automatic logic expect_ready(input int cycle);
-        return cycle >= SYNC_CYCLES + N_RDY * CHOP_CYCLES;
+        return cycle >= READY_CYCLE;
     endfunction
 
     function automatic logic expect_smp(input int cycle);

@@ -126,7 +126,7 @@ proc seq_flow::run {root} {
         set channel [open $log r]
         set lines [split [read $channel] \n]
         close $channel
-        puts [join [lrange $lines end-30 end] \n]
+        puts stderr [join [lrange $lines end-30 end] \n]
         error "flow failed, log in $log"
     }
 

@@ -74,6 +74,14 @@ test seq_tb-2.2 {a model top without seq fails} -body {
     seq_tb::instance_name [case seq_top_none.sv]
 } -returnCodes error -match glob -result {expected one instance of seq*found 0}
 
+test seq_tb-3.1 {a project without the model top fails before simulating} -setup {
+    set folder [makeDirectory seq_tb_empty]
+} -body {
+    seq_tb::run $folder [file join $folder work]
+} -returnCodes error -match glob -result {missing file*crux_shunt.sv} -cleanup {
+    removeDirectory seq_tb_empty
+}
+
 # --------------------------------------------------------------------------
 # Corner slack report
 # --------------------------------------------------------------------------
@@ -115,6 +123,17 @@ test seq_flow-1.8 {a report without the fast hold section gives no figures} -set
     seq_flow::figures $folder $folder
 } -returnCodes error -result {no hold section for corner fast} -cleanup {
     removeDirectory seq_flow_reports
+}
+
+test seq_flow-1.9 {a missing flow fails before anything runs} -setup {
+    set saved [array get env FLOW_HOME]
+    set env(FLOW_HOME) [file join $cases nokit]
+} -body {
+    seq_flow::run [makeDirectory seq_flow_root]
+} -returnCodes error -match glob -result {no OpenROAD flow at*nokit} -cleanup {
+    unset env(FLOW_HOME)
+    array set env $saved
+    removeDirectory seq_flow_root
 }
 
 # --------------------------------------------------------------------------

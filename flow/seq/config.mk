@@ -11,11 +11,17 @@ export SDC_FILE           = $(DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS         = -noabc
 
+# Global placement of these few cells spun for a minute on several threads
+# of a loaded machine, so the flow runs on one.
+export NUM_CORES = 1
+
 # --------------------------------------------------------------------------
 # Timing corners
 # --------------------------------------------------------------------------
 
-# The stock flow repairs one corner unless both are named here.
+# The stock flow repairs one corner unless both are named here. These are the
+# kit's views nearest the ends of the specification's range, and the 1.60 V
+# one leaves room for the drop across the vddl header.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export CORNERS           = slow fast
@@ -30,10 +36,6 @@ export HOLD_SLACK_MARGIN = 0.1
 export DIE_AREA      = 0 0 60 60
 export CORE_AREA     = 5 5 55 55
 export PLACE_DENSITY = 0.40
-
-# One thread: global placement of these few cells spins for minutes on
-# several threads when the machine is loaded.
-export NUM_CORES = 1
 
 # --------------------------------------------------------------------------
 # Hooks
