@@ -127,6 +127,18 @@ datasheet:
 	    $(VALUES) signoff/crux_shunt.limits.toml signoff/crux_shunt.toml
 
 # --------------------------------------------------------------------------
+# Sequencer testbench in Icarus, and its OpenROAD flow
+# --------------------------------------------------------------------------
+
+.PHONY: seq_tb seq_flow
+
+seq_tb:
+	tclsh scripts/seq_tb.tcl
+
+seq_flow:
+	tclsh scripts/seq_flow.tcl
+
+# --------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------
 
