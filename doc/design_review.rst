@@ -38,9 +38,10 @@ named beside it.
      - likely miss
      - Reset asserted by PD or the always-on power-on reset, released through a two-flop
        synchroniser once vddl is up.
-     - ``cmrr`` wakes twice with a power-down between, and ``bench/blocks/seq_cosim_tb.sp`` shows the
-       sequence again after a second power-down. PD pulses of 1 and 50 us after READY and the supply
-       ramp are not run yet (``mode_changes`` in ``signoff/pending``).
+     - ``seq_tb`` (Icarus, the sequencer inside the model's top) checks a one-clock PD pulse, PD during
+       the reset and during the READY count, 20 and 50 us of PD, and a 20 us supply ramp with PD low,
+       against an independent count of the sequence. ``cmrr`` wakes twice with a power-down between.
+       PD pulses and the supply ramp on the transistors are runs of ``make modes`` (``doc/modes.rst``).
    * - R3
      - The bench mirror's reference branch was fed from the measured supply, so the power-down
        current read above 1.16 uA.
