@@ -1,0 +1,83 @@
+// ==========================================================================
+// crux_shunt.sv : real-number model of the amplifier, top level
+// ==========================================================================
+
+`timescale 1ns / 1ps
+
+module crux_shunt (
+    input  real  inp,
+    input  real  inn,
+    input  real  vdd,
+    input  logic clk,
+    input  logic pd,
+    output real  outp,
+    output real  outn,
+    output logic ready
+);
+
+    // ----------------------------------------------------------------------
+    // Clock driver: power-on reset, PD hold and isolation
+    // ----------------------------------------------------------------------
+
+    // Supply below which the power-on reset of clk_drv holds the sequencer
+    parameter real VDD_POR = 1.2;
+
+    // pd_hold keeps the reset about 50 ns past the fall of PD while vddl comes up
+    parameter real PD_HOLD_NS = 50.0;
+
+    logic por;
+    wire  pd_hold;
+    logic rst;
+    logic iso;
+
+    assign por = (vdd < VDD_POR);
+
+    assign #(0, PD_HOLD_NS) pd_hold = pd;
+
+    assign rst = pd_hold || por;
+
+    // The phases stay parked low until rst itself has fallen.
+    assign iso = rst;
+
+    // ----------------------------------------------------------------------
+    // Sequencer
+    // ----------------------------------------------------------------------
+
+    logic ch_seq, rst_bias_seq, rst_hv_seq, rst_rrl_seq, ready_seq, smp_seq;
+
+    seq u_seq (
+        .clk      (clk),
+        .rst      (rst),
+        .ch       (ch_seq),
+        .rst_bias (rst_bias_seq),
+        .rst_hv   (rst_hv_seq),
+        .rst_rrl  (rst_rrl_seq),
+        .ready    (ready_seq),
+        .smp      (smp_seq)
+    );
+
+    logic ch, smp, rst_bias, rst_rrl;
+
+    assign ch       = iso ? 1'b0 : ch_seq;
+    assign smp      = iso ? 1'b0 : smp_seq;
+    assign rst_bias = iso ? 1'b1 : rst_bias_seq;
+    assign rst_rrl  = iso ? 1'b1 : rst_rrl_seq;
+    assign ready    = iso ? 1'b0 : ready_seq;
+
+    // ----------------------------------------------------------------------
+    // Analog path
+    // ----------------------------------------------------------------------
+
+    crux_amp u_amp (
+        .vinp     (inp),
+        .vinn     (inn),
+        .ch       (ch),
+        .smp      (smp),
+        .rst_bias (rst_bias),
+        .rst_rrl  (rst_rrl),
+        .pd       (pd || por),
+        .voutp    (outp),
+        .voutn    (outn)
+    );
+
+endmodule
