@@ -105,6 +105,20 @@ crossings: build
 	    --out runs/crossings | tee runs/crossings.log
 
 # --------------------------------------------------------------------------
+# Real-number model
+# --------------------------------------------------------------------------
+
+.PHONY: model
+
+MODEL_RUN  := runs/model_make
+
+# the model bench at tt, then the one-second record from its parameters
+model: build
+	@mkdir -p runs
+	set -o pipefail; signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN) | tee runs/model_make.log
+	tclsh scripts/model_record.tcl $(MODEL_RUN)/spec/model/tt
+
+# --------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------
 

@@ -4,7 +4,11 @@
 
 `timescale 1ns / 1ps
 
-module crux_shunt (
+module crux_shunt #(
+    parameter bit  NOISE = 1'b1,
+    parameter int  SEED  = 1,
+    parameter real VOS1  = 0.0
+) (
     input  real  inp,
     input  real  inn,
     input  real  vdd,
@@ -68,7 +72,11 @@ module crux_shunt (
     // Analog path
     // ----------------------------------------------------------------------
 
-    crux_amp u_amp (
+    crux_amp #(
+        .NOISE (NOISE),
+        .SEED  (SEED),
+        .VOS1  (VOS1)
+    ) u_amp (
         .vinp     (inp),
         .vinn     (inn),
         .ch       (ch),
