@@ -23,8 +23,10 @@ module crux_shunt #(
     // Clock driver: power-on reset, PD hold and isolation
     // ----------------------------------------------------------------------
 
-    // Supply below which the power-on reset of clk_drv holds the sequencer
-    parameter real VDD_POR = 1.2;
+    // The power-on reset of clk_drv let go of srst at 1.5 V on a 20 us supply
+    // ramp at tt (schematic). It is an RC delay, so a slower ramp releases it
+    // lower; the threshold stands in for that delay.
+    parameter real VDD_POR = 1.5;
 
     // pd_hold keeps the reset about 50 ns past the fall of PD while vddl comes up
     parameter real PD_HOLD_NS = 50.0;
@@ -32,16 +34,12 @@ module crux_shunt #(
     logic por;
     wire  pd_hold;
     logic rst;
-    logic iso;
 
     assign por = (vdd < VDD_POR);
 
     assign #(0, PD_HOLD_NS) pd_hold = pd;
 
     assign rst = pd_hold || por;
-
-    // The phases stay parked low until rst itself has fallen.
-    assign iso = rst;
 
     // ----------------------------------------------------------------------
     // Sequencer
@@ -60,13 +58,14 @@ module crux_shunt #(
         .smp      (smp_seq)
     );
 
+    // isolation: the outputs stay parked until rst itself has fallen
     logic ch, smp, rst_bias, rst_rrl;
 
-    assign ch       = iso ? 1'b0 : ch_seq;
-    assign smp      = iso ? 1'b0 : smp_seq;
-    assign rst_bias = iso ? 1'b1 : rst_bias_seq;
-    assign rst_rrl  = iso ? 1'b1 : rst_rrl_seq;
-    assign ready    = iso ? 1'b0 : ready_seq;
+    assign ch       = rst ? 1'b0 : ch_seq;
+    assign smp      = rst ? 1'b0 : smp_seq;
+    assign rst_bias = rst ? 1'b1 : rst_bias_seq;
+    assign rst_rrl  = rst ? 1'b1 : rst_rrl_seq;
+    assign ready    = rst ? 1'b0 : ready_seq;
 
     // ----------------------------------------------------------------------
     // Analog path

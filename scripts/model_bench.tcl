@@ -137,8 +137,8 @@ measure::run {
         lappend ends [measure::deck_param $deck $name]
     }
     set transistor_gain [model::plateau_gain $t $vod $vid $ends 5e-6 30e-6]
-    set vod_high [model::settled_mean $t $vod [measure::deck_param $deck t6] 5e-6 1e-3]
-    set vod_low [model::settled_mean $t $vod [measure::deck_param $deck t7] 5e-6 1e-3]
+    set vod_high [model::settled_mean $t $vod [measure::deck_param $deck t6] 5e-6 2e-3]
+    set vod_low [model::settled_mean $t $vod [measure::deck_param $deck t7] 5e-6 2e-3]
 
     # first stage and RRL
     set gm1 [model::value [file join $run gm1.txt] gm1]

@@ -353,7 +353,7 @@ proc model::write_params {path params source} {
     lappend lines "// [file tail $path] : model parameters, generated"
     lappend lines "// [string repeat = 74]"
     lappend lines ""
-    lappend lines "// Written by scripts/model_bench.tcl from $source; do not edit."
+    lappend lines "// Written by scripts/model_bench.tcl from the $source. Do not edit."
     lappend lines ""
     foreach {name unit about} [parameter_names] {
         if {![dict exists $params $name]} {

@@ -184,7 +184,9 @@ input noise at the estimated floor, so the record shows no flicker noise and no 
 3. Model bench at tt
 ====================
 
-The table below lists what the model bench printed for the run that supplied the parameters.
+The table below lists what the model bench printed for the run that supplied the parameters. The
+figures down to ``vod_low_v`` are parameters from the block simulations (schematic),
+``transistor_gain`` is the held transistor loop (schematic), and the rest come from the model.
 
 ================================  ===============
 Figure                            Value

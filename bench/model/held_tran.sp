@@ -6,7 +6,7 @@
 
 .param vgate={0.85*vdd}
 .param vfs=30m vover=150m tedge=100n
-.param t0=10u t1=40u t2=90u t3=140u t4=190u t5=240u t6=280u t7=320u
+.param t1=40u t2=90u t3=140u t4=190u t5=240u t6=300u t7=360u
 
 * --------------------------------------------------------------------------
 * Supply, bias and logic levels
@@ -25,22 +25,18 @@ Vp1    p1    0     {vdd}
 Vp1b   p1b   0     0
 Vp2    p2    0     0
 Vp2b   p2b   0     {vdd}
+Vrst   rst   0     0
+Vrstb  rstb  0     {vdd}
 Vrrst  rrst  0     {vdd}
 Vrrstb rrstb 0     0
 Vrs    rs    0     {vdd}
 Vrsb   rsb   0     0
 
-* zero-differential reset, released at t0 with 10 ns edges
-Vrsts  rsts  0     pwl(0 {vdd} {t0} {vdd} {t0+10n} 0)
-Vrstbs rstbs 0     pwl(0 0 {t0} 0 {t0+10n} {vdd})
-Rrst   rsts  rst   1k
-Rrstb  rstbs rstb  1k
-
 * --------------------------------------------------------------------------
 * Shunt through 10 ohm per side
 * --------------------------------------------------------------------------
 
-* 0, +FS, 0, -FS, 0, each 50 us, then overload both ways for 40 us
+* 0, +FS, 0, -FS, 0, each 50 us, then overload both ways for 60 us
 Vinp   inps  0     pwl(0 {vcm} {t1} {vcm} {t1+tedge} {vcm+vfs/2} {t2} {vcm+vfs/2} {t2+tedge} {vcm}
 +                      {t3} {vcm} {t3+tedge} {vcm-vfs/2} {t4} {vcm-vfs/2} {t4+tedge} {vcm}
 +                      {t5} {vcm} {t5+tedge} {vcm+vover/2} {t6} {vcm+vover/2} {t6+tedge} {vcm-vover/2})
@@ -86,13 +82,20 @@ Coutp  outp  0     20p
 Coutn  outn  0     20p
 xchfb  outn outp fp fn p1 p1b p2 p2b rst rstb vcmr vdd 0 chop_lv
 
+* The loop starts from its operating point and not from a reset release,
+* because the reset switches leave vgp and vgn 35 mV low at ss_cold, which
+* took 0.2 % off the gain and recovers only over seconds. 1e14 ohm across
+* each Cfb gives the operating point a DC path, with a 20 s time constant.
+Rdcp   fp    vgp   1e14
+Rdcn   fn    vgn   1e14
+
 .nodeset v(gp1)={vcm+vgate} v(gn1)={vcm+vgate} v(grb)={vcm+vgate}
 .nodeset v(gp2)={vcm} v(gn2)={vcm} v(gr)={vcm}
 .option itl1=5000 itl2=500
 .save outp outn inps inns
 
 .control
-tran 20n 320u
+tran 20n 360u
 let vod = v(outp) - v(outn)
 let vid = v(inps) - v(inns)
 set wr_singlescale
