@@ -24,8 +24,7 @@ module crux_amp #(
     // Parameters from the block simulations
     // ----------------------------------------------------------------------
 
-    // ALPHA_IN ALPHA_FB A0 F_DOMINANT F_SECOND GM1 GM5 RRL_SHARE
-    // VOD_HIGH VOD_LOW VOUT_CM NOISE_DENSITY
+    // bridge, opamp, RRL, swing and noise
     `include "crux_amp_params.svh"
 
     // Four steps per 1.6 MHz clock period

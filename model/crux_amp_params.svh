@@ -2,7 +2,7 @@
 // crux_amp_params.svh : model parameters, generated
 // ==========================================================================
 
-// Written by scripts/model_bench.tcl from block simulations at tt (schematic); do not edit.
+// Written by scripts/model_bench.tcl from the block simulations at tt (schematic). Do not edit.
 
 localparam real ALPHA_IN      = 8.478033765e-01;  // share of the Cin plate voltage at vg
 localparam real ALPHA_FB      = 4.241712816e-02;  // share of the Cfb plate voltage at vg
