@@ -248,3 +248,37 @@ and the operating point now converges at all seven corners (``make crossings``).
 At ff_hot with slow passives, the degenerated Gm5 stayed linear over the whole +-200 mV sweep of the
 ``rrl`` bench, and the search returned 0 mV, so the headroom row read -23 mV. A slope that never falls to
 half now counts as the sweep's end, 200 mV, a lower bound.
+
+29. Reset charge in the model's transistor reference
+====================================================
+
+The model bench first released the zero-differential reset before its held transient, as a wake-up
+does. At ss_cold the reset switches left vgp and vgn about 35 mV below their settled level, which the
+pseudo-resistors take seconds to restore, and the held gain read 19.93 against the model's 19.99
+(``model`` bench, schematic). The held transient now starts from its operating point, with 100 Tohm
+across each Cfb (a 20 s time constant) and no reset, and reads 19.97. The chopped benches read their
+plateaus after the RRL and the chopping have settled, so they do not show this offset in the gain.
+
+30. Overload plateau of the model bench
+=======================================
+
+The negative overload plateau that gives the model its output limit is slew-limited, and at ff_hot it
+still moved after 40 us. The overload plateaus are 60 us long.
+
+31. The model's gain above the transistors
+==========================================
+
+The model reads 0.09 % above the transistor reference at every corner (``model`` bench). The held
+transistor gain equals the AC closed-loop gain from 0.3 to 100 Hz, so the difference lies in the bridge
+shares, which an AC solve at 1 kHz takes with part of the coupling into vgp and vgn. It stays within the
+0.2 % limit of ``model_agreement`` and is not removed. The opamp's DC gain is read from two operating
+points and comes out at about 180 dB, where the vg difference is at its resolution; the model's
+closed-loop gain changes by less than 1e-7 with it.
+
+32. Placement of the sequencer on a loaded machine
+==================================================
+
+Global placement of the sequencer's 45 cells took 50 to 60 s a step on several threads while other
+simulations ran. The flow runs on one thread (``NUM_CORES = 1``) and takes about a minute. OpenSTA here
+has no ``report_worst_slack -corner``, so the per-corner slacks come from ``report_checks -corner`` in a
+hook after the final report.
