@@ -272,8 +272,8 @@ The model reads 0.09 % above the transistor reference at every corner (``model``
 transistor gain equals the AC closed-loop gain from 0.3 to 100 Hz, so the difference lies in the bridge
 shares, which an AC solve at 1 kHz takes with part of the coupling into vgp and vgn. It stays within the
 0.2 % limit of ``model_agreement`` and is not removed. The opamp's DC gain is read from two operating
-points and comes out at about 180 dB, where the vg difference is at its resolution; the model's
-closed-loop gain changes by less than 1e-7 with it.
+points and comes out at about 180 dB, where the vg difference is at its resolution. The finite-gain
+error of the closed loop, 1/(A0 x 0.042), would still be only 0.0024 % at 120 dB.
 
 32. Placement of the sequencer on a loaded machine
 ==================================================
