@@ -107,16 +107,23 @@ make test
 
 `make wake` prints the wake-up time, and `make sim BENCH=dc CORNER=ss_cold` runs any bench at one
 corner. `make layout` draws the core `crux_front` in Magic, extracts it and prints its clock couplings
-to vgp and vgn; `signoff run signoff/crux_front.toml` checks it with netgen. Two longer runs are make
-targets whose results are recorded in `doc/`: `make mc` runs `dc` at tt and 2.5 V for 30 further
-mismatch draws, and `make crossings` runs each block's shortest bench at the corners between the locked
-ones (`bench/crossings.toml`).
+to vgp and vgn; `signoff run signoff/crux_front.toml` checks it with netgen. `make model` runs the model
+bench at tt and writes the model's one-second output record and its spectrum (`doc/model_record.rst`).
+`make seq_tb` runs the sequencer's self-checking testbench and reset test in Icarus, and `make seq_flow`
+takes the sequencer through the stock OpenROAD flow for sky130hd at the slow and fast Liberty corners.
 
-The project needs the tools of the machine image: xschem, ngspice, Yosys with `read_slang`, Magic,
-netgen, Tcl with tcllib, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` judges
-every row of `signoff/crux_shunt.limits.toml` at every corner and prints one verdict as its last line.
-Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, which is the list of what is not met yet.
+Longer runs are make targets whose results are recorded in `doc/`, failures too. `make mc` runs `dc` at
+tt and 2.5 V for 30 further mismatch draws, `make crossings` runs each block's shortest bench at the
+corners between the locked ones (`bench/crossings.toml`), and `make modes` runs the mode changes
+(`doc/modes.rst`). `make plots` draws the datasheet's curves with gnuplot, and `make datasheet
+RUN=name` writes the datasheet's row table from the figures of a sign-off run.
+
+The project needs the tools of the machine image: xschem, ngspice, Icarus Verilog, Yosys with
+`read_slang`, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, KLayout, Magic, netgen, Tcl with
+tcllib, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command; gnuplot only for the
+curves. `signoff run` judges every row of `signoff/crux_shunt.limits.toml` at every corner and prints
+one verdict as its last line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in `signoff/pending`, which is the list of what is not met yet.
 
 ## 5. Files
 
@@ -126,9 +133,11 @@ The sources are laid out as shown in the table below.
 |--------------|-----------------------------------------------------------------|
 | `xschem/`    | leaf schematics and symbols                                     |
 | `spice/`     | the hand-written levels `crux_opamp` and `crux_shunt`           |
-| `rtl/`       | the sequencer in SystemVerilog                                  |
+| `rtl/`       | the sequencer and its testbenches in SystemVerilog              |
+| `model/`     | the real-number model of the amplifier in SystemVerilog         |
+| `flow/`      | the OpenROAD flow settings of the sequencer                     |
 | `bench/`     | the sign-off benches, and block testbenches in `bench/blocks/`  |
 | `scripts/`   | synthesis, the netlist converter, the bench measurements, and the layout, extraction and coupling scripts of `crux_front` |
 | `signoff/`   | the sign-off configuration, the locked limits and `pending`     |
 | `tests/`     | Tcl tests, with own inputs in `tests/cases/`                    |
-| `doc/`       | block ports, the review table, design notes, CPU time, the sweep records and the layout picture |
+| `doc/`       | the datasheet, block ports, the review table, design notes, CPU time, the sweep, model and mode records, curves and the layout picture |
