@@ -10,10 +10,11 @@ CONFIG     := signoff/crux_shunt.toml
 CORNER     ?= tt
 
 LEAVES     := chop_hv cap_bridge pseudo_res ota_pair ota_stage1 chop_lv \
-              ota_stage2 ota_out ota_cmfb rrl bias clk_drv crux_front
+              ota_stage2 ota_out ota_cmfb rrl bias clk_drv cm_det crux_front
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
 .PHONY: all netlist seq casecheck build layout picture typ wake sim mc crossings tcltest signoff test clean
+.PHONY: modes
 
 all: build
 
@@ -103,6 +104,18 @@ crossings: build
 	@mkdir -p runs
 	signoff sim bench/crossings.toml gm1 loop rrl noise typ --corner $(CROSSINGS) --samples 0 \
 	    --out runs/crossings | tee runs/crossings.log
+
+# --------------------------------------------------------------------------
+# Mode changes of the whole amplifier, outside CI
+# --------------------------------------------------------------------------
+
+MODES      := pd_short pd_long supply_ramp cm_small cm_ramp overload clock_stop
+
+modes: build
+	@mkdir -p runs
+	signoff sim bench/modes/modes.toml $(addprefix mode_,$(MODES)) --corner tt -j 2 \
+	    --out runs/modes | tee runs/modes.log
+	tclsh scripts/record_modes.tcl runs/modes doc/modes.rst
 
 # --------------------------------------------------------------------------
 # Tests and sign-off

@@ -449,3 +449,61 @@ proc measure::deck_temp {deck} {
     }
     return [measure::number $value]
 }
+
+# --------------------------------------------------------------------------
+# Restarts and recovery
+# --------------------------------------------------------------------------
+
+# Every time in (from, to] at which y crosses `level` going `rise` or `fall`.
+proc measure::crossings {t y level direction from to} {
+    if {$direction ni {rise fall}} {
+        error "measure: crossing direction must be rise or fall, not $direction"
+    }
+    if {[llength $t] != [llength $y] || [llength $t] < 2} {
+        error "measure: crossings need equal time and value lists of two samples or more"
+    }
+    set times {}
+    set previous_time {}
+    set previous_value {}
+    foreach time $t value $y {
+        if {$previous_time ne "" && $time > $from} {
+            set up [expr {$previous_value < $level && $value >= $level}]
+            set down [expr {$previous_value > $level && $value <= $level}]
+            if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+                set at [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+                if {$at > $to} {
+                    break
+                }
+                if {$at > $from} {
+                    lappend times $at
+                }
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $times
+}
+
+# Distance of `value` from `reference` in percent of `full_scale`.
+proc measure::scale_error_pct {value reference full_scale} {
+    if {$full_scale <= 0} {
+        error "measure: full scale must be positive, not $full_scale"
+    }
+    return [expr {100.0 * abs($value - $reference) / $full_scale}]
+}
+
+# Largest |y| among the samples in [from, to].
+proc measure::peak_magnitude {t y from to} {
+    check_window $t $from $to
+    set peak {}
+    foreach time $t value $y {
+        if {$time >= $from && $time <= $to && ($peak eq "" || abs($value) > $peak)} {
+            set peak [expr {abs($value)}]
+        }
+    }
+    if {$peak eq ""} {
+        error "measure: no sample between $from and $to"
+    }
+    return $peak
+}

@@ -16,7 +16,7 @@ xseq  sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl VSS seq
 +     sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl
 
 * clock drivers and isolation
-xclk  CLK PD ch rst_bias rst_hv rst_rrl rdy smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
+xclk  CLK PD ch rst_bias rst_hv rst_rrl rdy smp cm_trip vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
 +     h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb READY VDD VSS clk_drv
 
 * references
@@ -25,6 +25,9 @@ xbias IBIAS en enb vref vcm ibo ibp VDD VSS bias
 * drawn front end: input chopper, bridge and input pair
 xfront INP INN h1 h2 hr hrb fp fn vgp vgn s1 dp1 dn1 VSS crux_front
 xpr   vgp vgn vref rst rstb ibp VDD VSS pseudo_res
+
+* common-mode range of the virtual grounds, restarts the sequencer
+xdet  vgp vgn vref ibp en enb cm_trip VDD VSS cm_det
 
 * opamp and feedback chopper
 xamp  s1 dp1 dn1 OUTP OUTN p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm VDD VSS crux_opamp

@@ -21,6 +21,7 @@ B 5 -152.5 -202.5 -147.5 -197.5 {name=rst_hv dir=in}
 B 5 -152.5 -172.5 -147.5 -167.5 {name=rst_rrl dir=in}
 B 5 -152.5 -142.5 -147.5 -137.5 {name=rdy dir=in}
 B 5 -152.5 -112.5 -147.5 -107.5 {name=smp dir=in}
+B 5 -152.5 -52.5 -147.5 -47.5 {name=cm_trip dir=in}
 B 5 -152.5 -82.5 -147.5 -77.5 {name=vddl dir=inout}
 B 5 -152.5 -22.5 -147.5 -17.5 {name=sclk dir=out}
 B 5 -152.5 7.5 -147.5 12.5 {name=srst dir=out}
@@ -56,6 +57,7 @@ L 4 -150 -170 -130 -170 {}
 L 4 -150 -140 -130 -140 {}
 L 4 -150 -110 -130 -110 {}
 L 4 -150 -80 -130 -80 {}
+L 4 -150 -50 -130 -50 {}
 L 4 -150 -20 -130 -20 {}
 L 4 -150 10 -130 10 {}
 L 4 0 -360 0 -340 {}
@@ -69,6 +71,7 @@ T {rst_rrl} -125 -177 0 0 0.2 0.2 {}
 T {rdy} -125 -147 0 0 0.2 0.2 {}
 T {smp} -125 -117 0 0 0.2 0.2 {}
 T {vddl} -125 -87 0 0 0.2 0.2 {}
+T {cm_trip} -125 -57 0 0 0.2 0.2 {}
 T {sclk} -125 -27 0 0 0.2 0.2 {}
 T {srst} -125 3 0 0 0.2 0.2 {}
 T {p1 p1b p2 p2b g1 g1b g2 g2b h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb READY} 125 -327 0 1 0.15 0.15 {}

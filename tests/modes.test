@@ -1,0 +1,101 @@
+# ==========================================================================
+# modes.test : the mode-change record on synthetic runs
+# ==========================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here    [file dirname [file normalize [info script]]]
+set script  [file join $here .. scripts record_modes.tcl]
+set root    [file join [temporaryDirectory] modes_runs]
+
+# One run folder under spec/mode_NAME/tt, sampled every 100 ns.
+proc make_mode {runs name params stop columns} {
+    set folder [file join $runs spec mode_$name tt]
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel "* synthetic run\n.temp 27\n.param vdd=1.8"
+    dict for {key value} $params {
+        puts $channel ".param $key=$value"
+    }
+    close $channel
+    set channel [open [file join $folder modes.dat] w]
+    puts $channel " time [join [dict keys $columns] { }]"
+    set count [expr {int(round($stop / 100e-9))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * 100e-9}]
+        set row [list $time]
+        foreach expression [dict values $columns] {
+            lappend row [expr $expression]
+        }
+        puts $channel " [join $row {  }]"
+    }
+    close $channel
+}
+
+# READY back `again` after the 1 us pulse, output 0.2 mV off once settled.
+proc pd_columns {again} {
+    set back [expr {111.05e-6 + $again}]
+    return [dict create \
+        vout "\$time < 110.05e-6 ? 0.6 : (\$time < 180.05e-6 ? 0.0 : 0.6002)" \
+        v(ready) "(\$time > 95.05e-6 && \$time < 110.05e-6) || \$time > $back ? 1.8 : 0.0" \
+        rst_bias "\$time < 30.05e-6 || (\$time > 110.05e-6 && \$time < 135.05e-6) ? 1.8 : 0.0" \
+        vg_cm "0.0"]
+}
+
+set pd_params {t_release 2u t_event 110u t_end 111u t_stop 235u}
+set clock_params {t_release 2u t_event 113.525u t_end 113.525u t_stop 175u}
+set clock_columns [dict create \
+    vout "\$time < 113.55e-6 ? 0.6 : 0.6 + 500.0 * (\$time - 113.55e-6)" \
+    v(ready) "\$time > 95.05e-6 ? 1.8 : 0.0" \
+    rst_bias "\$time < 30.05e-6 ? 1.8 : 0.0" \
+    vg_cm "0.0"]
+
+proc record {runs} {
+    set output [file join $runs modes.rst]
+    set code [catch {exec [info nameofexecutable] $::script $runs $output 2>@1} message]
+    set channel [open $output r]
+    set text [read $channel]
+    close $channel
+    # the first match is the header row
+    set results {}
+    foreach {all mode verdict} [regexp -all -inline {\* - (\w+)\n(?:     - [^\n]*\n){3}     - ([^\n]+)\n} $text] {
+        lappend results $mode $verdict
+    }
+    return [list $code [lrange $results 2 end]]
+}
+
+test modes-verdicts {a clean pulse passes, a stopped clock is a miss and absent runs fail the script} -setup {
+    file delete -force $root
+    make_mode $root pd_short $pd_params 235e-6 [pd_columns 94e-6]
+    make_mode $root clock_stop $clock_params 175e-6 $clock_columns
+} -body {
+    record $root
+} -cleanup {
+    file delete -force $root
+} -result {1 {pd_short pass pd_long {not run} supply_ramp {not run} cm_small {not run} cm_ramp {not run} overload {not run} clock_stop fail}}
+
+test modes-early-ready {READY back 50 us after a pulse fails the mode} -setup {
+    file delete -force $root
+    make_mode $root pd_short $pd_params 235e-6 [pd_columns 50e-6]
+} -body {
+    lrange [lindex [record $root] 1] 0 1
+} -cleanup {
+    file delete -force $root
+} -result {pd_short fail}
+
+test modes-garbled {a run whose table holds no number fails the mode} -setup {
+    file delete -force $root
+    make_mode $root pd_short $pd_params 235e-6 [pd_columns 94e-6]
+    file copy -force [file join $here cases cm_step_garbled.dat] [file join $root spec mode_pd_short tt modes.dat]
+} -body {
+    lrange [lindex [record $root] 1] 0 1
+} -cleanup {
+    file delete -force $root
+} -result {pd_short fail}
+
+test modes-usage {no arguments fail} -body {
+    exec [info nameofexecutable] $script
+} -returnCodes error -match glob -result {*usage*}
+
+cleanupTests
