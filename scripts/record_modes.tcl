@@ -23,7 +23,7 @@ set expectations {
     pd_long     {PD high for 50 us, 108 us after the release}
                 {as for the 1 us pulse}
     supply_ramp {VDD from 0 to 1.8 V in 20 us with PD low}
-                {the power-on reset holds the sequencer, rst_bias is held for at least 20 us, READY rises once at least 90 us after the ramp and the output settles}
+                {the power-on reset holds the sequencer, rst_bias is held for at least 20 us after the ramp, READY rises once and the output is within 0.1 % of full scale of its settled value when it does}
     cm_small    {both inputs 0.1 V up in 100 ns while awake}
                 {no restart, READY stays high and the output returns within 0.1 % of full scale}
     cm_ramp     {both inputs from 0 to 5 V in 10 us while awake}
@@ -53,6 +53,14 @@ proc modes::load {folder} {
 
 proc modes::us {seconds} {
     format %.1f [expr {1e6 * $seconds}]
+}
+
+proc modes::falls {number} {
+    switch $number {
+        0 {return "READY never fell"}
+        1 {return "READY fell once"}
+        default {return "READY fell $number times"}
+    }
 }
 
 proc modes::pct {value} {
@@ -91,7 +99,7 @@ proc modes::judge {mode run} {
             set reference [before $run $t_event]
             set falls [measure::crossings $t $ready $half fall $t_release $t_end]
             if {[llength $falls] != 1} {
-                return [list fail "READY fell [llength $falls] times up to the end of the pulse"]
+                return [list fail "[falls [llength $falls]] up to the end of the pulse"]
             }
             set again [measure::rises_once $t $ready $half $t_end]
             set held [expr {[measure::crossing $t $reset $half fall $t_end] - $t_end}]
@@ -100,11 +108,13 @@ proc modes::judge {mode run} {
             set seen "READY fell at [us $falls] us and rose again [us [expr {$again - $t_end}]] us after the pulse, rst_bias held [us $held] us after it, output error [pct $error] % in the first period"
         }
         supply_ramp {
+            set early [measure::crossings $t $ready $half rise 0 $t_end]
             set first [measure::rises_once $t $ready $half $t_end]
             set release [measure::single_release $t $reset $half $t_end]
-            set final [before $run [expr {$first + 2.0 * $period}]]
-            set pass [expr {$first - $t_end >= $ready_hold && $release - $t_end >= $reset_hold}]
-            set seen "READY rose once, [us [expr {$first - $t_end}]] us after the ramp, rst_bias fell [us [expr {$release - $t_end}]] us after it, output settled at [format %.4f $final] V"
+            set final [before $run [expr {$first + 3.0 * $period}]]
+            set error [error_pct $run $first $final]
+            set pass [expr {[llength $early] == 0 && $release - $t_end >= $reset_hold && $error <= 0.1}]
+            set seen "READY rose once, [us $first] us after the start of the ramp, rst_bias fell [us [expr {$release - $t_end}]] us after its end, output error [pct $error] % in the first period against the settled [format %.4f $final] V"
         }
         cm_small {
             set reference [before $run $t_event]
@@ -112,7 +122,7 @@ proc modes::judge {mode run} {
             set recovery [measure::settling $t [dict get $run vout] $t_end $t_stop $period $reference $tolerance]
             set peak [measure::peak_magnitude $t [dict get $run vg_cm] $t_event $t_stop]
             set pass [expr {[llength $falls] == 0}]
-            set seen "READY fell [llength $falls] times, output back within 0.1 % of full scale [us $recovery] us after the step, vgp and vgn moved by [format %.0f [expr {1e3 * $peak}]] mV"
+            set seen "[falls [llength $falls]], output back within 0.1 % of full scale [us $recovery] us after the step, vgp and vgn moved by [format %.0f [expr {1e3 * $peak}]] mV"
         }
         cm_ramp {
             set reference [before $run $t_event]
@@ -123,15 +133,19 @@ proc modes::judge {mode run} {
             set again [measure::rises_once $t $ready $half [lindex $falls end]]
             set error [error_pct $run $again $reference]
             set pass [expr {$error <= 0.1}]
-            set seen "READY fell [llength $falls] times, first [us [expr {[lindex $falls 0] - $t_event}]] us into the ramp, rose again [us [expr {$again - $t_end}]] us after it, output error [pct $error] % in the first period"
+            set seen "[falls [llength $falls]], first [us [expr {[lindex $falls 0] - $t_event}]] us into the ramp, rose again [us [expr {$again - $t_end}]] us after it, output error [pct $error] % in the first period"
         }
         overload {
             set reference [before $run $t_event]
             set falls [measure::crossings $t $ready $half fall $t_event $t_stop]
             set high [expr {[lindex $ready end] > $half}]
-            set recovery [measure::settling $t [dict get $run vout] $t_end $t_stop $period $reference $tolerance]
+            set last [error_pct $run [expr {$t_stop - $period}] $reference]
+            set state "[falls [llength $falls]] and is [expr {$high ? {high} : {low}}] at the end"
+            if {[catch {measure::settling $t [dict get $run vout] $t_end $t_stop $period $reference $tolerance} recovery]} {
+                return [list fail "$state, output not back within 0.1 % of full scale [us [expr {$t_stop - $t_end}]] us after the overload, error [pct $last] % in the last period"]
+            }
             set pass [expr {$high && $recovery <= 100e-6}]
-            set seen "READY fell [llength $falls] times and is [expr {$high ? {high} : {low}}] at the end, output back within 0.1 % of full scale [us $recovery] us after the overload"
+            set seen "$state, output back within 0.1 % of full scale [us $recovery] us after the overload"
         }
         clock_stop {
             set reference [before $run $t_event]
@@ -159,6 +173,7 @@ if {$runs eq "" || $output eq ""} {
 
 set rows {}
 set missing 0
+set unread 0
 foreach {mode stimulus expected} $expectations {
     set folders [glob -nocomplain -type d -directory [file join $runs spec mode_$mode] *]
     if {[llength $folders] != 1} {
@@ -170,6 +185,7 @@ foreach {mode stimulus expected} $expectations {
     set where [file join $runs spec mode_$mode [file tail $folder]]
     if {[catch {modes::judge $mode [modes::load $folder]} result]} {
         lappend rows [list $mode $stimulus $expected "no figure: $result" fail $where]
+        incr unread
         continue
     }
     lassign $result verdict seen
@@ -202,7 +218,7 @@ close $channel
 foreach row $rows {
     puts "[lindex $row 0]: [lindex $row 4]"
 }
-if {$missing > 0} {
-    puts stderr "record_modes: $missing modes have no run"
+if {$missing + $unread > 0} {
+    puts stderr "record_modes: $missing modes have no run and $unread could not be read"
     exit 1
 }

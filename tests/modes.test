@@ -89,10 +89,39 @@ test modes-garbled {a run whose table holds no number fails the mode} -setup {
     make_mode $root pd_short $pd_params 235e-6 [pd_columns 94e-6]
     file copy -force [file join $here cases cm_step_garbled.dat] [file join $root spec mode_pd_short tt modes.dat]
 } -body {
-    lrange [lindex [record $root] 1] 0 1
+    set result [record $root]
+    list [lindex $result 0] [lrange [lindex $result 1] 0 1]
 } -cleanup {
     file delete -force $root
-} -result {pd_short fail}
+} -result {1 {pd_short fail}}
+
+# supply up at 20 us, rst_bias released at 40 us, READY at 107.5 us on a
+# settled output
+set ramp_params {t_release 2u t_event 0 t_end 20u t_stop 145u}
+set ramp_columns [dict create \
+    vout "\$time < 40.05e-6 ? 0.0 : 0.6" \
+    v(ready) "\$time > 107.55e-6 ? 1.8 : 0.0" \
+    rst_bias "\$time > 1.05e-6 && \$time < 40.05e-6 ? 1.8 : 0.0" \
+    vg_cm "0.0"]
+
+test modes-supply-ramp {one reset and a settled READY after a supply ramp} -setup {
+    file delete -force $root
+    make_mode $root supply_ramp $ramp_params 145e-6 $ramp_columns
+} -body {
+    lrange [lindex [record $root] 1] 4 5
+} -cleanup {
+    file delete -force $root
+} -result {supply_ramp pass}
+
+test modes-supply-ramp-short {a reset released 10 us after the ramp fails} -setup {
+    file delete -force $root
+    dict set ramp_columns rst_bias "\$time > 1.05e-6 && \$time < 30.05e-6 ? 1.8 : 0.0"
+    make_mode $root supply_ramp $ramp_params 145e-6 $ramp_columns
+} -body {
+    lrange [lindex [record $root] 1] 4 5
+} -cleanup {
+    file delete -force $root
+} -result {supply_ramp fail}
 
 test modes-usage {no arguments fail} -body {
     exec [info nameofexecutable] $script

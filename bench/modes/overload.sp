@@ -15,7 +15,7 @@ xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt_cosim
 .param t_clock_stop=1
 .param t_event=110u
 .param t_end=210u
-.param t_stop=290u
+.param t_stop=360u
 
 Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     pwl(0 {vcm+vin/2} {t_event} {vcm+vin/2} {t_event+200n} {vcm+0.15} {t_end} {vcm+0.15} {t_end+200n} {vcm+vin/2})
