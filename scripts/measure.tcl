@@ -34,7 +34,7 @@ proc measure::read_table {path} {
         }
         set index 0
         foreach value $values {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
                 error "measure: $path line $row has a field that is no number: $value"
             }
             lset columns $index end+1 $value

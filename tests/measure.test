@@ -112,6 +112,11 @@ test table-missing {a missing data file fails} -body {
     measure::read_table [file join $cases no_such_file.dat]
 } -returnCodes error -match glob -result {*no data file*}
 
+test table-nan {a field that reads nan fails, although Tcl takes it for a double} -body {
+    set path [makeFile "time vout\n0 0.1\n1e-6 nan\n2e-6 0.3\n" nan.dat]
+    measure::read_table $path
+} -returnCodes error -match glob -result {*no number: nan*}
+
 test table-garbled {a field that is no number fails} -body {
     measure::read_table [file join $cases garbled.dat]
 } -returnCodes error -match glob -result {*no number*}

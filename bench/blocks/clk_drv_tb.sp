@@ -32,7 +32,7 @@ rclk clk_src clk 200
 * Blocks
 * --------------------------------------------------------------------------
 
-xclk  clk pd ch rst_bias rst_hv rst_rrl rdy smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
+xclk  clk pd ch rst_bias rst_hv rst_rrl rdy smp 0 vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
 +     h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb ready vdd 0 clk_drv
 xseq  sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl 0 seq
 

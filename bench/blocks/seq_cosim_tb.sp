@@ -22,7 +22,7 @@ rclk  clk_src clk 200
 
 * The transistor cells drive clk_drv. The Icarus model reads the same
 * sclk, srst and vddl and drives loads of its own.
-xclk  clk pd ch rst_bias rst_hv rst_rrl rdy smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
+xclk  clk pd ch rst_bias rst_hv rst_rrl rdy smp 0 vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
 +     h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb ready_out vdd 0 clk_drv
 xseq  sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl 0 seq
 xcos  sclk srst ch_m rst_bias_m rst_hv_m rst_rrl_m ready_m smp_m vddl 0 logic_cosim
