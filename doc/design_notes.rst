@@ -282,3 +282,27 @@ Global placement of the sequencer's 45 cells took 50 to 60 s a step on several t
 simulations ran. The flow runs on one thread (``NUM_CORES = 1``) and takes about a minute. OpenSTA here
 has no ``report_worst_slack -corner``, so the per-corner slacks come from ``report_checks -corner`` in a
 hook after the final report.
+
+33. Mirror ratios of narrow PMOS in the range detector
+======================================================
+
+The first threshold ladder of ``cm_det`` took its current from a W=1 L=2 PMOS against the W=10 L=2
+diode of ``ibp`` and gave 242 nA instead of 100 nA, because of the kit's narrow-width effect. The sink
+went into triode and pulled vref up. The mirrors are now sized from simulation, and the ladder's source
+and sink agree within about 10 nA.
+
+34. Upper comparator of the range detector at the corners
+=========================================================
+
+With regular or low-threshold NMOS inputs, the upper comparator's tail went into triode at ss_cold,
+where its threshold vhi sits at only 0.62 V. A native ``nfet_03v3_nvt`` pair fixed it. At ff_hot, with
+vref near 1.05 V, that pair then lost its drain headroom under ``pfet_01v8`` loads of |Vth| near 0.85 V,
+so the loads and the second stage are low-threshold devices.
+
+35. READY after a supply ramp
+=============================
+
+The first check of the supply-ramp mode asked for READY at least 90 us after the end of the ramp and read
+87.5 us. The power-on reset releases during the ramp, so the sequence starts early and READY follows the
+release of rst_bias by 67.5 us as in any wake-up. The record now checks a single reset that holds at least
+20 us after the ramp and a settled output when READY rises.

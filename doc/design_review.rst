@@ -94,14 +94,16 @@ named beside it.
        milliseconds to pull them back.
      - likely miss in use
      - Clamps in ``pseudo_res`` both ways (vref - 0.5 V to vref + 0.4 V).
-     - ``bench/blocks/pseudo_res_tb.sp`` prints the clamp currents. The upward clamp passes only 3 nA
-       at vref + 0.4 V at ss_cold, so a 0 to 5 V ramp in 10 us while awake would lift vgp to about
-       vref + 0.6 V. The awake common-mode step and ramp are not run yet (``mode_changes``).
+     - ``bench/blocks/pseudo_res_tb.sp`` prints the clamp currents. The range detector ``cm_det`` drops
+       READY and repeats the reset when vgp or vgn leaves vref +- 0.23 V: rows ``cm_restart`` and
+       ``cm_step_error`` (``cm_step``, +-0.4 V at ss_cold) and the 0.1 V step and 0-to-5 V ramp of
+       ``make modes`` (``doc/modes.rst``).
    * - R11
      - READY stays high if CLK stops while awake.
      - margin risk
      - CLK must run while awake (datasheet); a missing-clock detector is a later addition.
-     - Not covered yet (``mode_changes``).
+     - ``make modes`` stops CLK after READY: READY stays high and the output drifts 0.13 % of full
+       scale. A listed miss (``clock_stop`` in ``signoff/pending``) until a missing-clock detector exists.
    * - R12
      - Halving the capacitor that sets the bandwidth can raise the phase margin, so the planted
        compensation fault might catch nothing.
@@ -303,4 +305,4 @@ The revised plan was read once more against the cases above. The table lists wha
      - medium
      - The up clamp starts near vref + 0.3 V and the down side is the pseudo-resistors' own
        conduction below vref - 0.2 V; the noise bench includes the clamps.
-     - ``noise`` at ff_hot; ``bench/blocks/pseudo_res_tb.sp``. The range detector is not built yet.
+     - ``noise`` at ff_hot; ``bench/blocks/pseudo_res_tb.sp``; ``cm_step`` for the range detector that catches a kick out of the window.
