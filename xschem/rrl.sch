@@ -254,17 +254,18 @@ C {devices/lab_pin.sym} 880 280 0 0 {name=l119 lab=ibr}
 C {devices/lab_pin.sym} 920 310 0 1 {name=l120 lab=jb}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l121 lab=VDD}
 T {1.5 uA per side, one tail each} 940 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 440 0 0 {name=M4A W=8 L=1 nf=2 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 440 0 0 {name=M4A W=32 L=0.5 nf=8 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 410 0 1 {name=l122 lab=ka}
 C {devices/lab_pin.sym} 680 440 0 0 {name=l123 lab=ga}
 C {devices/lab_pin.sym} 720 470 0 1 {name=l124 lab=s4a}
 C {devices/lab_pin.sym} 720 440 0 1 {name=l125 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 440 0 0 {name=M4B W=8 L=1 nf=2 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 440 0 0 {name=M4B W=32 L=0.5 nf=8 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 410 0 1 {name=l126 lab=kb}
 C {devices/lab_pin.sym} 880 440 0 0 {name=l127 lab=gb}
 C {devices/lab_pin.sym} 920 470 0 1 {name=l128 lab=s4b}
 C {devices/lab_pin.sym} 920 440 0 1 {name=l129 lab=VSS}
-T {Gm5 about 16 uS. W 8 keeps the coupling of ka into the held gate small.} 940 430 0 0 0.2 0.2 {}
+T {Gm5 about 14 uS. W 32 lowers Vgs, which lifts s4a about 60 mV clear of the tail vdsat.} 940 430 0 0 0.2 0.2 {}
+T {L 0.5 halves the gate load that W 32 adds to the slave hold.} 940 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN4TA W=12 L=2 nf=6 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l130 lab=s4a}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l131 lab=vcmr}
@@ -364,13 +365,14 @@ C {devices/lab_pin.sym} 2070 130 0 1 {name=l242 lab=hb}
 C {devices/lab_pin.sym} 2070 100 0 1 {name=l243 lab=VDD}
 T {Near 0.55 V the NMOS conducts only above about 1.1 V of gate, so the master} 1600 160 0 0 0.2 0.2 {}
 T {opens before the slave closes even with rs and rsb crossing at mid-supply.} 1600 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 260 0 0 {name=CGA model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 260 0 0 {name=CGA model=cap_mim_m3_1 W=10 L=8.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 230 0 1 {name=l244 lab=ga}
 C {devices/lab_pin.sym} 1600 290 0 1 {name=l245 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 260 0 0 {name=CGB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 260 0 0 {name=CGB model=cap_mim_m3_1 W=10 L=8.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 230 0 1 {name=l246 lab=gb}
 C {devices/lab_pin.sym} 1900 290 0 1 {name=l247 lab=VSS}
-T {slave 0.21 pF plus the Gm5 gates} 1600 320 0 0 0.2 0.2 {}
+T {slave 0.18 pF plus about 0.06 pF of Gm5 gate. The total sets the share of each} 1600 320 0 0 0.2 0.2 {}
+T {sample that reaches Gm5, and the RRL damping follows it.} 1600 335 0 0 0.2 0.2 {}
 
 T {Gm5 cascodes} 1600 420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 520 0 0 {name=MKPA W=4 L=1 nf=2 model=pfet_01v8_hvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
