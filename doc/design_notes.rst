@@ -306,3 +306,16 @@ The first check of the supply-ramp mode asked for READY at least 90 us after the
 87.5 us. The power-on reset releases during the ramp, so the sequence starts early and READY follows the
 release of rst_bias by 67.5 us as in any wake-up. The record now checks a single reset that holds at least
 20 us after the ramp and a settled output when READY rises.
+
+36. Gm5 tails at the edge of saturation
+=======================================
+
+The Gm5 tails had 80 mV across them at tt against a vdsat of 60 mV, 9 mV of margin at ff_hot, and none on
+one side once the integrator had wound up (copy of ``bench/blocks/rrl_tb.sp``, schematic). The tail
+drain sits one low-threshold Vgs below the held gate, so the pair was widened from 8/1 to 32/0.5 um,
+which lowers that Vgs by about 45 mV in weak inversion and leaves 57 to 65 mV of margin at the three
+corners, with Gm5 4 to 6 % higher. A first try at 32/1 um added about 0.1 pF of gate to the 0.24 pF slave
+hold, each transfer passed a smaller share of the sample to Gm5, and ``rrl_damping`` rose to 24.8 % at
+ff_hot. The shorter channel halves that load and the slave MIM units shrank from 10 x 10 to
+10 x 8.5 um to restore the total. ``rrl_damping`` reads 11.4 to 14.6 % and ``rrl_tau`` 10.0 to 12.5 us
+(``rrl``, schematic).
