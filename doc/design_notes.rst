@@ -210,7 +210,7 @@ With the RRL output stage attached, the first-stage gain fell from 78 to 59 dB a
 schematic). The Gm5 NMOS cascodes took their gate from ``vbc``, which left their source node at 0.33 V
 and the Gm5 pair in triode, so the RRL presented about 5 Mohm at the stage-1 outputs. The cascodes now
 have their own bias stack (``vbk``, source node at 0.52 to 0.65 V), are regular-threshold devices of
-16/4 um, and the Gm5 pair is halved to 8/1 um. The gain with the RRL is 77.4, 75.3 and 77.3 dB at tt,
+16/4 um, and the Gm5 pair is halved to 8/1 um (widened again in note 36). The gain with the RRL is 77.4, 75.3 and 77.3 dB at tt,
 ss_cold and ff_hot, and the gain error of ``dc`` fell from 0.45 to 0.6 % to below 0.1 % at tt, because
 the loop gain had fallen with the first-stage gain.
 
