@@ -87,12 +87,12 @@ proc place {name x y {orient 0}} {
 # Device cells
 # --------------------------------------------------------------------------
 
-set hv_switch [device nfet_g5v0d10v5 w 10 l 0.5 nf 1 guard 1 topc 1 botc 0]
-set hv_reset  [device nfet_g5v0d10v5 w 6 l 0.5 nf 1 guard 1 topc 1 botc 0]
-set hv_latch  [device nfet_g5v0d10v5 w 0.42 l 0.5 nf 1 guard 1 topc 1 botc 0]
-set pair_unit [device pfet_01v8 w 10 l 0.5 nf 1 guard 0 topc 1 botc 0]
-set mim_unit  [device cap_mim_m3_1 w 10 l 10]
-set vpp_cap   sky130_fd_pr__cap_vpp_11p5x11p7_m1m4_noshield
+set hv_switch  [device nfet_g5v0d10v5 w 10 l 0.5 nf 1 guard 1 topc 1 botc 0]
+set hv_reset   [device nfet_g5v0d10v5 w 6 l 0.5 nf 1 guard 1 topc 1 botc 0]
+set hv_latch   [device nfet_g5v0d10v5 w 0.42 l 0.5 nf 1 guard 1 topc 1 botc 0]
+set pair_unit  [device pfet_01v8 w 10 l 0.5 nf 1 guard 0 topc 1 botc 0]
+set mim_unit   [device cap_mim_m3_1 w 10 l 10]
+set couple_cap [device cap_mim_m3_1 w 7.25 l 7.25]
 load crux_front
 
 # terminal offsets of the generated devices from their origin
@@ -182,28 +182,27 @@ hv_device $hv_latch  latch  13.0 151.0 gp1 gp2 INP 146.8 147.4 153.2
 # Gate coupling capacitors, two columns of six
 # --------------------------------------------------------------------------
 
-# outer ring is C0 (clock), inner comb is C1 (gate), reached on metal2 at mid-side
+# Gate on the top plate, clock on the m3 bottom plate, so the bottom plate's
+# substrate capacitance loads the clock driver and not the floating gate.
+# Both leave below the plate and run east on metal2 in the row gap.
 set couple {{h1 gp1} {h2 gp2} {h1 gn1} {h2 gn2} {hr gr} {hrb grb}}
 for {set row 0} {$row < 6} {incr row} {
-    set y [expr {20.0 + 14.5 * $row}]
+    set y [expr {26.0 + 14.5 * $row}]
     lassign [lindex $couple $row] clock gate
-    foreach col {0 1} {
-        set x [expr {2.0 + 14.0 * $col}]
-        place $vpp_cap $x $y
-        set ring_x [expr {$x + 1.2 + 2.0 * $col}]
-        if {$col == 0} {
-            rect m2 [expr {$x + 5.57}] [expr {$y - 0.5}] [expr {$x + 5.84}] [expr {$y + 0.05}]
-            to_track $gate [expr {$x + 5.7}] [expr {$y - 0.5}]
-            rect m1 [expr {$ring_x - 0.15}] [expr {$y - 1.1}] [expr {$ring_x + 0.15}] [expr {$y + 0.2}]
-            via 1 $ring_x [expr {$y - 1.1}]
-            to_track $clock $ring_x [expr {$y - 1.1}]
-        } else {
-            rect m2 [expr {$x + 11.36}] [expr {$y + 5.71}] [expr {$x + 11.9}] [expr {$y + 5.98}]
-            to_track $gate [expr {$x + 11.9}] [expr {$y + 5.845}]
-            rect m1 [expr {$ring_x - 0.15}] [expr {$y - 1.7}] [expr {$ring_x + 0.15}] [expr {$y + 0.2}]
-            via 1 $ring_x [expr {$y - 1.7}]
-            to_track $clock $ring_x [expr {$y - 1.7}]
-        }
+    foreach x {8.0 22.0} {
+        place $couple_cap $x $y
+        set gate_x  [expr {$x - 1.5}]
+        set gate_y  [expr {$y - 5.6}]
+        set clock_x [expr {$x + 2.5}]
+        set clock_y [expr {$y - 6.8}]
+
+        rect m4 [expr {$gate_x - 0.7}] $gate_y [expr {$gate_x + 0.7}] [expr {$y - 3.0}]
+        stack $gate_x $gate_y 2 4
+        to_track $gate $gate_x $gate_y
+
+        rect m3 [expr {$clock_x - 0.3}] $clock_y [expr {$clock_x + 0.3}] [expr {$y - 3.5}]
+        via 2 $clock_x $clock_y
+        to_track $clock $clock_x $clock_y
     }
 }
 
