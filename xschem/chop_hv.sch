@@ -85,7 +85,7 @@ C {lab_pin.sym} 1280 -200 0 0 {name=l61 sig_type=std_logic lab=gr}
 C {lab_pin.sym} 1320 -170 0 1 {name=l62 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1320 -200 0 1 {name=l63 sig_type=std_logic lab=INN}
 T {gate coupling} 0 80 0 0 0.4 0.4 {}
-T {7.25 um MIM squares give the 110 fF of the vpp cells they replace. Gate on the top plate, clock on the m3 bottom plate, whose substrate load then hangs on the driver} 0 120 0 0 0.3 0.3 {}
+T {7.25 um squares, 110.6 fF each at tt. Gate on the top plate and clock on the m3 bottom plate, whose substrate load then falls on the driver} 0 120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 250 0 0 {name=CC1 model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 220 0 1 {name=l64 sig_type=std_logic lab=gp1}
 C {lab_pin.sym} 0 280 0 1 {name=l65 sig_type=std_logic lab=h1}
