@@ -92,7 +92,7 @@ set hv_reset   [device nfet_g5v0d10v5 w 6 l 0.5 nf 1 guard 1 topc 1 botc 0]
 set hv_latch   [device nfet_g5v0d10v5 w 0.42 l 0.5 nf 1 guard 1 topc 1 botc 0]
 set pair_unit  [device pfet_01v8 w 10 l 0.5 nf 1 guard 0 topc 1 botc 0]
 set mim_unit   [device cap_mim_m3_1 w 10 l 10]
-set couple_cap [device cap_mim_m3_1 w 7.25 l 7.25]
+set couple_cap [device cap_mim_m3_1 w 8.5 l 8.5]
 load crux_front
 
 # terminal offsets of the generated devices from their origin
@@ -104,16 +104,22 @@ set diff_y   {switch {-5.155 4.845} reset {-3.155 2.845} latch {-0.365 0.055} pa
 # Input chopper
 # ==========================================================================
 
-# channel tracks on metal3, one per net, west to east
-set track_names {h1 h2 hr hrb gp1 gp2 gn1 gn2 gr grb INP INN cn cp}
+# Channel tracks on metal3, one per net, west to east. Every HV gate track
+# lies beside its own clock or a gate of the same phase, and the groups are
+# 3 um apart. A static or opposite-phase neighbour along the 155 um run
+# loads a floating gate about as much as its switch does.
+set track_groups {{gn2 gp2 h2 h1 gp1 gn1} {gr hr hrb grb} {INP INN cn cp}}
 set track_x0    33.0
 set track_lo    17.5
 set track_hi    173.0
-set k 0
-foreach net $track_names {
-    set tx($net) [expr {$track_x0 + $k}]
-    rect m3 [expr {$tx($net) - 0.2}] $track_lo [expr {$tx($net) + 0.2}] $track_hi
-    incr k
+set x $track_x0
+foreach group $track_groups {
+    foreach net $group {
+        set tx($net) $x
+        rect m3 [expr {$x - 0.2}] $track_lo [expr {$x + 0.2}] $track_hi
+        set x [expr {$x + 1.0}]
+    }
+    set x [expr {$x + 2.0}]
 }
 
 # metal2 run from x y east to the track of net
@@ -192,9 +198,9 @@ for {set row 0} {$row < 6} {incr row} {
     foreach x {8.0 22.0} {
         place $couple_cap $x $y
         set gate_x  [expr {$x - 1.5}]
-        set gate_y  [expr {$y - 5.6}]
+        set gate_y  [expr {$y - 6.2}]
         set clock_x [expr {$x + 2.5}]
-        set clock_y [expr {$y - 6.8}]
+        set clock_y [expr {$y - 7.4}]
 
         rect m4 [expr {$gate_x - 0.7}] $gate_y [expr {$gate_x + 0.7}] [expr {$y - 3.0}]
         stack $gate_x $gate_y 2 4

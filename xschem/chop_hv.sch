@@ -85,41 +85,41 @@ C {lab_pin.sym} 1280 -200 0 0 {name=l61 sig_type=std_logic lab=gr}
 C {lab_pin.sym} 1320 -170 0 1 {name=l62 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1320 -200 0 1 {name=l63 sig_type=std_logic lab=INN}
 T {gate coupling} 0 80 0 0 0.4 0.4 {}
-T {7.25 um squares, 110.6 fF each at tt. Gate on the top plate and clock on the m3 bottom plate, whose substrate load then falls on the driver} 0 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 250 0 0 {name=CC1 model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+T {8.5 um squares, 151 fF each at tt, sized for a coupled swing ratio of 0.85 with the wiring of the drawn core. Gate on the top plate and clock on the m3 bottom plate, whose substrate load then falls on the driver} 0 120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 250 0 0 {name=CC1 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 220 0 1 {name=l64 sig_type=std_logic lab=gp1}
 C {lab_pin.sym} 0 280 0 1 {name=l65 sig_type=std_logic lab=h1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 250 0 0 {name=CC2 model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 250 0 0 {name=CC2 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 220 0 1 {name=l67 sig_type=std_logic lab=gp1}
 C {lab_pin.sym} 100 280 0 1 {name=l68 sig_type=std_logic lab=h1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=CC3 model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=CC3 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 220 0 1 {name=l70 sig_type=std_logic lab=gp2}
 C {lab_pin.sym} 200 280 0 1 {name=l71 sig_type=std_logic lab=h2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 250 0 0 {name=CC4 model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 250 0 0 {name=CC4 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 220 0 1 {name=l73 sig_type=std_logic lab=gp2}
 C {lab_pin.sym} 300 280 0 1 {name=l74 sig_type=std_logic lab=h2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 250 0 0 {name=CC5 model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 250 0 0 {name=CC5 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 220 0 1 {name=l76 sig_type=std_logic lab=gn1}
 C {lab_pin.sym} 400 280 0 1 {name=l77 sig_type=std_logic lab=h1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 250 0 0 {name=CC6 model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 250 0 0 {name=CC6 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 220 0 1 {name=l79 sig_type=std_logic lab=gn1}
 C {lab_pin.sym} 500 280 0 1 {name=l80 sig_type=std_logic lab=h1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 250 0 0 {name=CC7 model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 250 0 0 {name=CC7 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 220 0 1 {name=l82 sig_type=std_logic lab=gn2}
 C {lab_pin.sym} 600 280 0 1 {name=l83 sig_type=std_logic lab=h2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 250 0 0 {name=CC8 model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 250 0 0 {name=CC8 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 220 0 1 {name=l85 sig_type=std_logic lab=gn2}
 C {lab_pin.sym} 700 280 0 1 {name=l86 sig_type=std_logic lab=h2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 250 0 0 {name=CC9 model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 250 0 0 {name=CC9 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 220 0 1 {name=l88 sig_type=std_logic lab=gr}
 C {lab_pin.sym} 800 280 0 1 {name=l89 sig_type=std_logic lab=hr}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 250 0 0 {name=CC10 model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 250 0 0 {name=CC10 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 220 0 1 {name=l91 sig_type=std_logic lab=gr}
 C {lab_pin.sym} 900 280 0 1 {name=l92 sig_type=std_logic lab=hr}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 250 0 0 {name=CC11 model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 250 0 0 {name=CC11 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 220 0 1 {name=l94 sig_type=std_logic lab=grb}
 C {lab_pin.sym} 1000 280 0 1 {name=l95 sig_type=std_logic lab=hrb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 250 0 0 {name=CC12 model=cap_mim_m3_1 W=7.25 L=7.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 250 0 0 {name=CC12 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 220 0 1 {name=l97 sig_type=std_logic lab=grb}
 C {lab_pin.sym} 1100 280 0 1 {name=l98 sig_type=std_logic lab=hrb}
 T {DNW to substrate junctions are left out because the kit's Magic rules do not extract them as devices} 0 420 0 0 0.4 0.4 {}
