@@ -194,7 +194,8 @@ subcircuits, and signoff's ``pex`` check finds that netlist equal to the schemat
 diodes left the schematic, because the kit's Magic rules do not extract them as devices either; their
 capacitance to VSS stays in the extraction. Magic's capacitance adjustment left negative capacitors of
 up to -17 fF on the clock nets next to the primitive cells, so the extraction runs with
-``extract no adjust``.
+``extract no adjust``. The coupling capacitors are now MIM units (note 37), which a flat extraction keeps,
+so LVS matches and the project's extraction is a plain flat one.
 
 23. The -30 mV plateau one period short
 =======================================
@@ -319,3 +320,17 @@ hold, each transfer passed a smaller share of the sample to Gm5, and ``rrl_dampi
 ff_hot. The shorter channel halves that load and the slave MIM units shrank from 10 x 10 to
 10 x 8.5 um to restore the total. ``rrl_damping`` reads 11.4 to 14.6 % and ``rrl_tau`` 10.0 to 12.5 us
 (``rrl``, schematic).
+
+37. Gate swing of the drawn input chopper
+=========================================
+
+In the extracted core the coupled gate swing ratio Cc/(Cc + Cg) of the HV switches was only 0.70 to 0.75
+at tt, below the 0.85 of the plan, in the vpp layout too. Each HV gate track ran 155 um in the metal3
+channel at 1 um pitch beside an opposite-phase gate (16.6 fF) and a static net (about 12 fF). The tracks
+are now grouped by phase with 3 um between groups, and the coupling capacitors are MIM units of
+8.5 x 8.5 um (151 fF at tt), with the gate on the top plate and the clock on the bottom plate. The
+extracted ratio is 0.864 to 0.890 at the three corners (hand-run deck on the extracted core), and
+``front_offset`` fell from 4.7 to 5.3 uV to 1.1 to 1.6 uV. The MIM units bring LVS to a match. Note that
+they hold 5.02 V after a 5 V common-mode ramp in power-down (``bench/blocks/chop_hv_tb.sp``), where the
+vpp cells were rated above 5.03 V and the kit gives the MIM model for 0 to 5 V, so the stress is an open
+item. Holding h1, h2, hr and hrb high in power-down would cap it near 3.2 V.
