@@ -14,12 +14,13 @@ given in each table. Net names are lower case inside the macro.
 
 .. code-block:: spice
 
-   xclk   CLK PD ch rst_bias rst_hv rst_rrl rdy smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
+   xclk   CLK PD ch rst_bias rst_hv rst_rrl rdy smp cm_trip vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
    +      h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb READY VDD VSS clk_drv
    xseq   sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl VSS seq
    xbias  IBIAS en enb vref vcm ibo ibp VDD VSS bias
    xfront INP INN h1 h2 hr hrb fp fn vgp vgn s1 dp1 dn1 VSS crux_front
    xpr    vgp vgn vref rst rstb ibp VDD VSS pseudo_res
+   xdet   vgp vgn vref ibp en enb cm_trip VDD VSS cm_det
    xamp   s1 dp1 dn1 OUTP OUTN p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm VDD VSS crux_opamp
    xchfb  OUTN OUTP fp fn g1 g1b g2 g2b rst rstb vcm VDD VSS chop_lv
 
@@ -76,7 +77,8 @@ ota_out       set by the opamp, inside ``crux_opamp``
 ota_cmfb      set by the opamp, inside ``crux_opamp``
 rrl           outp outn ip in p1 p1b p2 p2b rrst rrstb rs rsb ibr VDD VSS
 bias          IBIAS en enb vref vcm ibo ibp VDD VSS
-clk_drv       CLK PD ch rst_bias rst_hv rst_rrl rdy smp vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
+cm_det        vgp vgn vref ibp en enb cm_trip VDD VSS
+clk_drv       CLK PD ch rst_bias rst_hv rst_rrl rdy smp cm_trip vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
               h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb READY VDD VSS
 ============  ==========================================================================================
 
@@ -91,6 +93,12 @@ schematic leaves of the front end.
 The bias sinks ``ibo`` and ``ibp`` pull 1 uA each out of a diode-connected PMOS in the receiving
 block. ``rrl`` takes its 1 uA sink ``ibr`` from inside ``crux_opamp``, and sources or sinks its
 correction currents at ``ip`` and ``in``, the first-stage output nodes ahead of ``CH_out``.
+
+``cm_det`` compares vgp and vgn each with vref + 0.23 V and vref - 0.23 V (thresholds from a resistor
+ladder on vref, about 115 nA) and asserts ``cm_trip`` once an excursion lasts about 1.5 us, so that the
+chopping spikes never trip it. ``clk_drv`` takes ``cm_trip`` into the sequencer's asynchronous reset
+beside PD and the power-on reset, without switching off ``vddl``, so READY falls and the whole wake-up
+sequence repeats. The detector draws about 0.28 uA awake and is parked low in power-down.
 
 4. Sequencer
 ============
