@@ -103,9 +103,11 @@ input switches' on-resistance noise added, because ngspice has no periodic noise
 
 .. include:: datasheet_rows.rst
 
-The drawn core is also judged alone on its extracted layout (``signoff/crux_front.toml``), where the row
-``front_offset`` reads the input-referred offset that clock coupling and charge injection put on vgp and
-vgn. Its figures and the open items of the sign-off are listed in section 9.
+The drawn core is also judged alone on its extracted layout (``signoff/crux_front.toml``): zero DRC
+errors, an LVS match, and the row ``front_offset``, the input-referred offset that clock coupling and
+charge injection put on vgp and vgn, at 0, 2.5 and 5 V for five mismatch samples at tt. In the
+sign-off run of commit ca28248 the verdict is SIGNOFF PASS and ``front_offset`` reads 1.03 to 1.64 uV
+against its 50 uV limit (extracted layout).
 
 6. Typical curves
 =================
@@ -155,17 +157,42 @@ a supply ramp with PD low, through the power-on reset in ``clk_drv``.
 ======================
 
 CLK must keep running while the amplifier is awake. If it stops, READY stays high while the output
-drifts, because no missing-clock detector is built yet.
+drifts (0.13 % of full scale in the mode-change run), because no missing-clock detector is built.
 
-The input common mode may move while the amplifier is awake only slowly. A step or a fast ramp couples
-through Cin onto vgp and vgn and moves them out of the first stage's window. The range detector then
-drops READY and repeats the reset sequence, and the output is valid again when READY rises.
+The input common mode may move while the amplifier is awake only within the first stage's window. A
+step couples through Cin onto vgp and vgn almost in full. A step of 0.1 V moves them by 110 mV and the
+output is back within 0.1 % of full scale after 5 us with READY high. Where vgp or vgn leaves
+vref +- 0.23 V for about 1.5 us, the range detector drops READY and repeats the wake-up, and the output
+is valid again when READY rises, about 93 us later (0.4 V steps at ss_cold in ``cm_step``, a 0-to-5 V
+ramp in 10 us in ``make modes``).
 
-A differential input beyond the full scale of +-30 mV drives the output into its swing limits.
+READY does not flag an overload. A differential input beyond the full scale of +-30 mV drives the output
+into its swing limits, and after 100 us at 300 mV the output was back within 0.1 % of full scale 66.5 us
+after the overload ended, with READY high throughout.
 
-9. Sign-off status
-==================
+The coupling capacitors of the input chopper's gate drive hold the full common mode. After a 5 V
+common-mode ramp in power-down they hold 5.02 V, at the edge of the 0 to 5 V range of the kit's MIM model.
+
+9. Model and sequencer
+======================
+
+The real-number model (``model/crux_shunt.sv``) holds the sequencer's RTL, a behavioural clock driver
+with the power-on reset, and the analog path in discrete time: bridge shares, first-stage Gm1 and offset,
+a two-pole opamp, both choppers, the sampled RRL, the output limit and seeded input noise at the
+estimated white floor. The ``model`` bench simulates the blocks at the corner being judged, writes the
+parameters, runs the model in Icarus, and compares its closed-loop gain with a held transistor run in the
+same bench. The model is linear inside its output limit, so its INL shows only that limit and not the
+devices' own nonlinearity. Its one-second record is in ``doc/model_record.rst``.
+
+The sequencer passes its self-checking testbench and reset test in Icarus (``seq_tb``) and the stock
+OpenROAD flow for sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+corners and a 5 % derate (``seq_flow``). Their figures are rows of the table in section 5.
+
+10. Sign-off status
+===================
 
 The sign-off runs in CI on every landing (``make test``). What is not met is listed in
-``signoff/pending``, each item with its reason. The summed run time of a whole sign-off is recorded in
+``signoff/pending``, each item with its reason. The mode changes of ``make modes`` are recorded in
+``doc/modes.rst``, run on the schematic at tt before the last changes to the RRL's Gm5 and to the
+coupling capacitors of the drawn core. The summed run time of a whole sign-off is recorded in
 ``doc/cpu_time.rst``.
