@@ -112,8 +112,9 @@ against its 50 uV limit (extracted layout).
 6. Typical curves
 =================
 
-Each curve below comes from one bench run at tt and names it. The plots are made by
-``scripts/plot_curves.tcl`` (``make plots``) from the run folders of ``signoff sim``.
+Each curve below comes from one bench run at tt of the sign-off run of commit ca28248 and names the
+bench. The plots are made by ``scripts/plot_curves.tcl`` from the run folders (``make plots`` runs the
+same benches anew with ``signoff sim``).
 
 .. figure:: typ_step.png
 
