@@ -48,50 +48,13 @@ The macro has the ports in the table below, in subcircuit order (`spice/crux_shu
 
 ## 3. Results
 
-The table below gives the worst figure of each row at each corner (tt at 1.8 V and 27 C, ss_cold at
-1.62 V and 0 C, ff_hot at 1.98 V and 100 C). Every figure comes from the `.ci/run` sign-off run of
-commit 98c46ca on a clean clone (`signoff run signoff/crux_shunt.toml`), from the bench named in the
-last column. In every transient bench the drawn core `crux_front` is its extracted layout (the project's
-own extraction, which keeps the kit's vpp capacitors) and the rest of the amplifier is schematic; `loop`,
-`noise` and `gm1` use the schematic leaves of the front end, because they bias its inner nets or meet
-the kit's negative-noise trap. `dc` and `cmrr` co-simulate the synthesised sequencer in Icarus through
-`d_cosim`, so ideal XSPICE bridges stand between the logic and `clk_drv` in those two benches only;
-`typ` and `wake` simulate its kit cells as transistors. Rows with mismatch take the worst of 5
-fixed-seed samples, and `dc` the worst of the common modes 0, 2.5 and 5 V. The noise is an estimate
-from `.noise` on the unchopped loop held in phase 1, with the on-resistance noise of the input switches
-added, because ngspice has no periodic noise analysis.
-
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Step gain, 20 mV step at 2.5 V (function) | 19.9 to 20.1 V/V | 19.99 | 19.98 | 20.00 | `typ` |
-| Input offset, worst of 3 common modes x 5 samples | <= 50 uV | 3.14 | 3.57 | 3.18 | `dc` |
-| Gain error, worst of 3 common modes x 5 samples | <= 0.5 % | 0.106 | 0.181 | 0.078 | `dc` |
-| CMRR, 0 to 5 V, worst of 5 samples | >= 100 dB | 185.5 | 175.4 | 178.3 | `cmrr` |
-| Input noise, 80 to 120 kHz (estimate from .noise) | <= 60 nV/rtHz | 31.6 | 29.9 | 35.7 | `noise` |
-| Wake-up to 0.1 % of full scale, worst of 0 and 5 V | <= 100 us | 50.5 | 50.5 | 53.5 | `wake` |
-| Settling error at READY, input-referred | <= 30 uV | 0.07 | 0.14 | 0.007 | `wake` |
-| Phase margin, differential loop | >= 55 deg | 87.3 | 87.2 | 86.9 | `loop` |
-| Phase margin, output CM loop | >= 55 deg | 67.6 | 69.1 | 65.8 | `loop` |
-| Phase margin, first-stage CM loop | >= 55 deg | 96.6 | 95.4 | 98.4 | `loop` |
-| Supply current, awake | <= 70 uA (tt) | 56.6 | - | - | `wake` |
-| Supply current, power-down, CLK running | <= 200 nA | 0.26 | 0.22 | 1.72 | `wake` |
-| Output ripple, 100 and 200 kHz pattern, peak (stretch) | <= 2 mV | 1.79 | **2.05** | 1.66 | `dc` |
-| First-stage Gm1 over vref +- 0.15 V (own row) | >= 170 uS | 204.5 | 179.0 | 187.9 | `gm1` |
-| RRL time constant (own row) | <= 16 us | 11.5 | 13.5 | 10.6 | `rrl` |
-| RRL damping, spread of envelope time constants (own row) | <= 25 % | 10.6 | 12.5 | 12.5 | `rrl` |
-| RRL output headroom after full-scale steps (own row) | >= 0 mV | 143 | 134 | 153 | `rrl` |
-| Held switch margin, loop / noise (own rows) | >= 0 mV | 357 / 389 | 128 / 159 | 463 / 492 | `loop`, `noise` |
-
-The CMRR is read as the shift of the input-referred output between wakes at 0 and 5 V; a shift below
-1 nV reads as 194 dB. The ripple row is a stretch row and gates nothing.
-
-The drawn core is judged in `signoff/crux_front.toml` on its extracted layout. DRC has no error, and the
-row `front_offset` reads 4.7 to 5.3 uV at tt (15 runs, limit 50 uV). LVS cannot match, because
-signoff's flat extraction drops the kit's vpp capacitor cells, and stays open with a `tool:` reason, as
-does the planted layout fault that only LVS could catch (`signoff/pending`). Not built yet: the
-real-number model (gain agreement and INL), the sequencer's own bench and OpenROAD flow, and the
-common-mode range detector. `signoff/pending` lists them. Longer sweeps are recorded in
-`doc/sweeps.rst` (30 further mismatch draws of `dc`, the corner crossings).
+The `.ci/run` of commit ca28248 on a clean clone with an empty HOME passed in 44 minutes of wall time
+on 8 cores, and both configurations ended SIGNOFF PASS: `crux_front` (zero DRC errors, LVS match,
+`front_offset` 1.03 to 1.64 uV, layout fault caught by lvs) and `crux_shunt` (every locked and own row
+met at every corner and sample, the three planted faults caught). The worst figure of every row at each
+corner, with its source, is in the datasheet, `doc/datasheet.rst` section 5, generated from that run.
+In `dc`, `cmrr` and `cm_step` the sequencer is co-simulated in Icarus through ideal XSPICE bridges;
+`typ` and `wake` simulate its kit cells as transistors. The open design items are in `signoff/pending`.
 
 ## 4. Use
 
