@@ -107,7 +107,11 @@ after ``dc`` and ``cmrr`` and leave a tail of about 12 minutes.
 
 The first circuit's whole ``.ci/run`` took 55 minutes of wall time and 351 minutes of CPU, and 56 and
 402 minutes with every run. The run of commit 98c46ca, with the settled benches and the extracted core,
-took 51.5 minutes of wall time and 362 minutes of user CPU.
+took 51.5 minutes of wall time and 362 minutes of user CPU. The run of commit ca28248, with the model,
+the sequencer's bench and flow, the range detector's ``cm_step`` and three faults, took 44 minutes of
+wall time on a clean clone. Its summed run time, estimated from the file times of its run folders, is
+about 316 minutes: ``dc`` 161, ``wake`` 55, ``cmrr`` 52, ``typ`` 35, ``cm_step`` 7, ``rrl`` 5 and every
+other bench under 2 (faults not counted).
 
 4. Attempts on the summed run time
 ==================================
