@@ -29,9 +29,9 @@ set expectations {
     cm_ramp     {both inputs from 0 to 5 V in 10 us while awake}
                 {the range detector drops READY, the wake-up repeats and the output returns within 0.1 % of full scale once READY is high again}
     overload    {300 mV differential for 100 us while awake}
-                {READY is high at the end and the output is back within 0.1 % of full scale within 100 us of the end of the overload}
-    clock_stop  {CLK held low 20 us after READY}
-                {a listed miss: READY stays high while the output drifts beyond 0.1 % of full scale, since no missing-clock detector exists yet}
+                {the output-range check drops READY during the overload and holds it low to its end, then READY rises once with the output within 0.1 % of full scale}
+    clock_stop  {CLK held low for 20 us, 20 us after READY}
+                {the missing-clock detector drops READY while the output is still within 0.1 % of full scale, and READY rises once with a settled output after CLK returns}
 }
 
 # --------------------------------------------------------------------------
@@ -137,23 +137,28 @@ proc modes::judge {mode run} {
         }
         overload {
             set reference [before $run $t_event]
-            set falls [measure::crossings $t $ready $half fall $t_event $t_stop]
-            set high [expr {[lindex $ready end] > $half}]
-            set last [error_pct $run [expr {$t_stop - $period}] $reference]
-            set state "[falls [llength $falls]] and is [expr {$high ? {high} : {low}}] at the end"
-            if {[catch {measure::settling $t [dict get $run vout] $t_end $t_stop $period $reference $tolerance} recovery]} {
-                return [list fail "$state, output not back within 0.1 % of full scale [us [expr {$t_stop - $t_end}]] us after the overload, error [pct $last] % in the last period"]
+            set falls [measure::crossings $t $ready $half fall $t_event $t_end]
+            if {[llength $falls] == 0} {
+                return [list fail "READY never fell during the overload"]
             }
-            set pass [expr {$high && $recovery <= 100e-6}]
-            set seen "$state, output back within 0.1 % of full scale [us $recovery] us after the overload"
+            set low_at_end [expr {[measure::value_at $t $ready $t_end] < $half}]
+            set again [measure::rises_once $t $ready $half $t_end]
+            set error [error_pct $run $again $reference]
+            set pass [expr {$low_at_end && $error <= 0.1}]
+            set seen "[falls [llength $falls]], first [us [expr {[lindex $falls 0] - $t_event}]] us into the overload, [expr {$low_at_end ? {low} : {high}}] at its end, rose again [us [expr {$again - $t_end}]] us after it, output error [pct $error] % in the first period"
         }
         clock_stop {
             set reference [before $run $t_event]
-            set high [expr {[lindex $ready end] > $half}]
-            set end [dict get $run t_stop]
-            set error [error_pct $run [expr {$end - $period}] $reference]
-            set pass [expr {!$high || $error <= 0.1}]
-            set seen "READY is [expr {$high ? {high} : {low}}] at the end, output error [pct $error] % in the last period"
+            set falls [measure::crossings $t $ready $half fall $t_event $t_end]
+            if {[llength $falls] != 1} {
+                return [list fail "[falls [llength $falls]] while CLK was stopped"]
+            }
+            set fall [lindex $falls 0]
+            set before_fall [error_pct $run [expr {$fall - $period}] $reference]
+            set again [measure::rises_once $t $ready $half $t_end]
+            set error [error_pct $run $again $reference]
+            set pass [expr {$before_fall <= 0.1 && $error <= 0.1}]
+            set seen "READY fell [us [expr {$fall - $t_event}]] us after CLK stopped, output error [pct $before_fall] % in the period before, rose again [us [expr {$again - $t_end}]] us after CLK returned, output error [pct $error] % in the first period"
         }
         default {
             error "record_modes: no rule for mode $mode"

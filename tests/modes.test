@@ -44,12 +44,34 @@ proc pd_columns {again} {
 }
 
 set pd_params {t_release 2u t_event 110u t_end 111u t_stop 235u}
-set clock_params {t_release 2u t_event 113.525u t_end 113.525u t_stop 175u}
+# CLK stopped from 113.5 to 133.5 us, the output drifting by 0.5 mV/us
+set clock_params {t_release 2u t_event 113.525u t_end 133.525u t_stop 265u}
+set clock_drift "(\$time < 113.55e-6 ? 0.6 : (\$time < 150.05e-6 ? 0.6 + 500.0 * (\$time - 113.55e-6) : (\$time < 200.05e-6 ? 0.0 : 0.6002)))"
 set clock_columns [dict create \
-    vout "\$time < 113.55e-6 ? 0.6 : 0.6 + 500.0 * (\$time - 113.55e-6)" \
+    vout $clock_drift \
     v(ready) "\$time > 95.05e-6 ? 1.8 : 0.0" \
     rst_bias "\$time < 30.05e-6 ? 1.8 : 0.0" \
     vg_cm "0.0"]
+
+# READY down `fall` after the stop and up again at 240 us
+proc clock_columns {fall} {
+    set down [expr {113.55e-6 + $fall}]
+    return [dict create \
+        vout $::clock_drift \
+        v(ready) "(\$time > 95.05e-6 && \$time < $down) || \$time > 240.05e-6 ? 1.8 : 0.0" \
+        rst_bias "\$time < 30.05e-6 || (\$time > $down && \$time < 160.05e-6) ? 1.8 : 0.0" \
+        vg_cm "0.0"]
+}
+
+# 300 mV overload from 110 to 210 us, restart until READY at 320 us
+set overload_params {t_release 2u t_event 110u t_end 210u t_stop 360u}
+proc overload_columns {ready} {
+    return [dict create \
+        vout "\$time < 110.05e-6 ? 0.6 : (\$time < 210.05e-6 ? 1.5 : (\$time < 280.05e-6 ? 0.0 : 0.6002))" \
+        v(ready) $ready \
+        rst_bias "\$time < 30.05e-6 || (\$time > 112.05e-6 && \$time < 235.05e-6) ? 1.8 : 0.0" \
+        vg_cm "0.0"]
+}
 
 proc record {runs} {
     set output [file join $runs modes.rst]
@@ -65,10 +87,10 @@ proc record {runs} {
     return [list $code [lrange $results 2 end]]
 }
 
-test modes-verdicts {a clean pulse passes, a stopped clock is a miss and absent runs fail the script} -setup {
+test modes-verdicts {a clean pulse passes, READY high on a stopped clock fails and absent runs fail the script} -setup {
     file delete -force $root
     make_mode $root pd_short $pd_params 235e-6 [pd_columns 94e-6]
-    make_mode $root clock_stop $clock_params 175e-6 $clock_columns
+    make_mode $root clock_stop $clock_params 265e-6 $clock_columns
 } -body {
     record $root
 } -cleanup {
@@ -122,6 +144,53 @@ test modes-supply-ramp-short {a reset released 10 us after the ramp fails} -setu
 } -cleanup {
     file delete -force $root
 } -result {supply_ramp fail}
+
+test modes-clock-stop {READY down 3 us after CLK stops and settled after it returns passes} -setup {
+    file delete -force $root
+    make_mode $root clock_stop $clock_params 265e-6 [clock_columns 3e-6]
+} -body {
+    lrange [lindex [record $root] 1] 12 13
+} -cleanup {
+    file delete -force $root
+} -result {clock_stop pass}
+
+test modes-clock-stop-late {READY down 12 us after CLK stops, with the output 3 mV off, fails} -setup {
+    file delete -force $root
+    make_mode $root clock_stop $clock_params 265e-6 [clock_columns 12e-6]
+} -body {
+    lrange [lindex [record $root] 1] 12 13
+} -cleanup {
+    file delete -force $root
+} -result {clock_stop fail}
+
+test modes-overload {READY low through the overload and settled when it rises passes} -setup {
+    file delete -force $root
+    make_mode $root overload $overload_params 360e-6 \
+        [overload_columns "(\$time > 95.05e-6 && \$time < 112.05e-6) || \$time > 320.05e-6 ? 1.8 : 0.0"]
+} -body {
+    lrange [lindex [record $root] 1] 10 11
+} -cleanup {
+    file delete -force $root
+} -result {overload pass}
+
+test modes-overload-ready {READY high through the overload fails} -setup {
+    file delete -force $root
+    make_mode $root overload $overload_params 360e-6 [overload_columns "\$time > 95.05e-6 ? 1.8 : 0.0"]
+} -body {
+    lrange [lindex [record $root] 1] 10 11
+} -cleanup {
+    file delete -force $root
+} -result {overload fail}
+
+test modes-overload-early {READY back at 230 us while the output is still off fails} -setup {
+    file delete -force $root
+    make_mode $root overload $overload_params 360e-6 \
+        [overload_columns "(\$time > 95.05e-6 && \$time < 112.05e-6) || \$time > 230.05e-6 ? 1.8 : 0.0"]
+} -body {
+    lrange [lindex [record $root] 1] 10 11
+} -cleanup {
+    file delete -force $root
+} -result {overload fail}
 
 test modes-usage {no arguments fail} -body {
     exec [info nameofexecutable] $script

@@ -1,4 +1,4 @@
-* crux-shunt mode change: CLK stopped 20 us after READY
+* crux-shunt mode change: CLK stopped for 20 us after READY
 
 .include ../../spice/crux_opamp.spice
 .include ../../spice/crux_shunt.spice
@@ -12,9 +12,10 @@ xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt
 .param v_start={vdd}
 .param t_ramp=1n
 .param t_clock_stop={t_event}
+.param t_clock_resume={t_end}
 .param t_event=113.525u
-.param t_end=113.525u
-.param t_stop=175u
+.param t_end=133.525u
+.param t_stop=265u
 
 Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     {vcm+vin/2}

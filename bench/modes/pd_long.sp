@@ -12,6 +12,7 @@ xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt
 .param v_start={vdd}
 .param t_ramp=1n
 .param t_clock_stop=1
+.param t_clock_resume=2
 .param t_event=110u
 .param t_end=160u
 .param t_stop=285u

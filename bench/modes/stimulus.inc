@@ -3,7 +3,8 @@
 * ==========================================================================
 
 * As bench/stimulus.inc, with a supply ramp from v_start over t_ramp and a
-* clock that stops at t_clock_stop, all set by the deck.
+* clock that stops at t_clock_stop and runs again at t_clock_resume, all set
+* by the deck.
 
 * supply with ammeter
 Vsup   vsup  0     pwl(0 {v_start} {t_ramp} {vdd})
@@ -18,7 +19,7 @@ Vib    ibd   ibias 0
 
 * 1.6 MHz clock, 2 ns edges, 200 ohm source; the gate closes in a low phase
 Vclk   clkf  0     pulse(0 {vdd} 0 2n 2n 310.5n 625n)
-Vgate  gate  0     pwl(0 1 {t_clock_stop} 1 {t_clock_stop+2n} 0)
+Vgate  gate  0     pwl(0 1 {t_clock_stop} 1 {t_clock_stop+2n} 0 {t_clock_resume} 0 {t_clock_resume+2n} 1)
 Bclk   clks  0     v = v(clkf) * v(gate)
 Rclk   clks  clk   200
 

@@ -12,6 +12,7 @@ xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt
 .param v_start=0
 .param t_ramp=20u
 .param t_clock_stop=1
+.param t_clock_resume=2
 .param t_event=0
 .param t_end=20u
 .param t_stop=145u
