@@ -20,7 +20,7 @@ given in each table. Net names are lower case inside the macro.
    xbias  IBIAS en enb vref vcm ibo ibp VDD VSS bias
    xfront INP INN h1 h2 hr hrb fp fn vgp vgn s1 dp1 dn1 VSS crux_front
    xpr    vgp vgn vref rst rstb ibp VDD VSS pseudo_res
-   xdet   vgp vgn vref ibp en enb cm_trip VDD VSS cm_det
+   xdet   vgp vgn OUTP OUTN vref vcm ibp rst en enb cm_trip VDD VSS cm_det
    xamp   s1 dp1 dn1 OUTP OUTN p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm VDD VSS crux_opamp
    xchfb  OUTN OUTP fp fn g1 g1b g2 g2b rst rstb vcm VDD VSS chop_lv
 
@@ -77,7 +77,7 @@ ota_out       set by the opamp, inside ``crux_opamp``
 ota_cmfb      set by the opamp, inside ``crux_opamp``
 rrl           outp outn ip in p1 p1b p2 p2b rrst rrstb rs rsb ibr VDD VSS
 bias          IBIAS en enb vref vcm ibo ibp VDD VSS
-cm_det        vgp vgn vref ibp en enb cm_trip VDD VSS
+cm_det        vgp vgn outp outn vref vcm ibp rst en enb cm_trip VDD VSS
 clk_drv       CLK PD ch rst_bias rst_hv rst_rrl rdy smp cm_trip vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
               h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb READY VDD VSS
 ============  ==========================================================================================
@@ -94,11 +94,21 @@ The bias sinks ``ibo`` and ``ibp`` pull 1 uA each out of a diode-connected PMOS 
 block. ``rrl`` takes its 1 uA sink ``ibr`` from inside ``crux_opamp``, and sources or sinks its
 correction currents at ``ip`` and ``in``, the first-stage output nodes ahead of ``CH_out``.
 
-``cm_det`` compares vgp and vgn each with vref + 0.23 V and vref - 0.23 V (thresholds from a resistor
-ladder on vref, about 115 nA) and asserts ``cm_trip`` once an excursion lasts about 1.5 us, so that the
-chopping spikes never trip it. ``clk_drv`` takes ``cm_trip`` into the sequencer's asynchronous reset
-beside PD and the power-on reset, without switching off ``vddl``, so READY falls and the whole wake-up
-sequence repeats. The detector draws about 0.28 uA awake and is parked low in power-down.
+``cm_det`` watches two pairs of nets. It compares vgp and vgn each with vref + 0.23 V and
+vref - 0.23 V (thresholds from a resistor ladder on vref, about 115 nA), and OUTP and OUTN each with
+vcm + 0.42 V and vcm - 0.42 V (a second ladder of 3.6 Mohm per side on vcm, also about 115 nA). Either
+pair asserts ``cm_trip`` once its excursion lasts about 1.5 us, so that the chopping spikes never trip
+it. The two low comparators share the slow stage on ``xl`` through series NMOS, and the two high
+comparators share the stage on ``yh`` through parallel PMOS. ``clk_drv`` takes ``cm_trip`` into the
+sequencer's asynchronous reset beside PD and the power-on reset, without switching off ``vddl``, so
+READY falls and the whole wake-up sequence repeats.
+
+The output window is wider than full scale (0.3 V per output) with its step overshoot and the chopping
+ripple left before the RRL has settled, and narrower than the linear range of the class-AB stage, which
+needs 0.3 V to each rail (vcm +- 0.51 V at 1.62 V). Each output carries one NMOS and one PMOS gate of
+W=1 L=1 um, the same on both sides. The ladder's sink mirrors a copy of its source, so only their
+difference flows into vcm. The detector draws about 0.6 uA awake and is parked low in power-down. The
+window, filter time and current are measured by ``bench/blocks/cm_det_tb.sp``.
 
 4. Sequencer
 ============

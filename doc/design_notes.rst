@@ -334,3 +334,47 @@ extracted ratio is 0.864 to 0.890 at the three corners (hand-run deck on the ext
 they hold 5.02 V after a 5 V common-mode ramp in power-down (``bench/blocks/chop_hv_tb.sp``), where the
 vpp cells were rated above 5.03 V and the kit gives the MIM model for 0 to 5 V, so the stress is an open
 item. Holding h1, h2, hr and hrb high in power-down would cap it near 3.2 V.
+
+38. READY high through an overload
+==================================
+
+With 300 mV across the inputs for 100 us while awake, READY stayed high through the overload and for
+66.5 us after it while the output was wrong (``make modes``, schematic). The range detector watched only
+vgp and vgn, and the loop keeps them inside vref +- 0.23 V even with the outputs at their swing limits.
+``cm_det`` now also compares OUTP and OUTN each with vcm + 0.42 V and vcm - 0.42 V, set by a second
+resistor ladder on vcm, and the two new comparators join the existing slow stages, so an output
+excursion longer than about 1.5 us restarts the sequence as a common-mode excursion does. The window
+clears full scale (0.3 V per output) with its overshoot and the ripple left before the RRL settles, and
+stays inside the class-AB stage's linear range of 0.3 V to each rail (vcm +- 0.51 V at 1.62 V).
+
+A first ladder of 4 Mohm per side took its sink from ``nb`` and sat at vcm + 0.46 V and vcm - 0.51 V
+at ss_cold and at vcm + 0.46 V and vcm - 0.41 V at ff_hot, because the sink and the source came through
+different mirrors. The sink now mirrors a copy of the source into its own diode. The table below gives the
+output thresholds, read at the comparator outputs with OUTP and OUTN swung apart at 5 mV/us, the time
+from a 0.6 V step to ``cm_trip``, and the detector's supply current (``bench/blocks/cm_det_tb.sp``,
+schematic, with ``bias`` and ``pseudo_res`` as neighbours). A 0.5 us excursion tripped at no corner.
+
+=========  ===============  ===============  =================  ===============  ==========
+Corner     High, OUTP (mV)  Low, OUTN (mV)   Filter (us)        Awake (uA)       PD (nA)
+=========  ===============  ===============  =================  ===============  ==========
+tt         +427             -431             1.54               0.60             0.75
+ss_cold    +427             -428             1.58               0.54             0.61
+ff_hot     +440             -436             1.10 to 1.38       0.65             0.88
+=========  ===============  ===============  =================  ===============  ==========
+
+OUTN and OUTP give the same thresholds within 0.1 mV when the swing is reversed. The detector drew
+about 0.28 uA before, so the output check adds about 0.32 uA at tt.
+
+39. Output check during the wake-up reset
+=========================================
+
+The first output check held the sequencer in reset during every wake-up, and READY came 2.5 us late at
+tt (``wake``, schematic). The outputs are clamped to VSS in power-down and their common mode follows vcm
+up at about 0.1 V/us after the release, so they stayed below vcm - 0.42 V for about 5 us. The check
+is now ignored while ``rst`` is high, through an NMOS beside ``MXO`` and a PMOS in series with ``MYO``.
+The outputs are held at zero differential during the reset anyway, and an overload that persists trips
+again 1.5 us after each release. A first low-threshold gate of 2/1 um on ``ys`` shortened the filter from
+1.60 to 1.16 us at tt and to 0.58 us at ff_hot, because the charge of its gate and junctions reached
+the 5 x 5 um MIM of ``yh``. The gate is now a 0.42/0.5 um high-threshold device, and the filter is back
+to the figures of note 38. Parking the comparator outputs high instead drew 11.8 uA in power-down at
+tt, because the parked output forward-biased the well of the lower comparator's pair.

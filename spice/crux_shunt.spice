@@ -26,8 +26,8 @@ xbias IBIAS en enb vref vcm ibo ibp VDD VSS bias
 xfront INP INN h1 h2 hr hrb fp fn vgp vgn s1 dp1 dn1 VSS crux_front
 xpr   vgp vgn vref rst rstb ibp VDD VSS pseudo_res
 
-* common-mode range of the virtual grounds, restarts the sequencer
-xdet  vgp vgn vref ibp en enb cm_trip VDD VSS cm_det
+* range of the virtual grounds and the outputs, restarts the sequencer
+xdet  vgp vgn OUTP OUTN vref vcm ibp rst en enb cm_trip VDD VSS cm_det
 
 * opamp and feedback chopper
 xamp  s1 dp1 dn1 OUTP OUTN p1 p1b p2 p2b rst rstb rrst rrstb rs rsb en enb ibo vcm VDD VSS crux_opamp

@@ -5,17 +5,21 @@ V {}
 S {}
 E {}
 T {==================================================
-cm_det.sch : common-mode range detector on vgp and vgn
+cm_det.sch : range detector on the virtual grounds and outputs
 ==================================================} -400 -700 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -400 -500 0 0 {name=p1 lab=vgp}
-C {devices/iopin.sym} -400 -470 0 0 {name=p2 lab=vgn}
-C {devices/iopin.sym} -400 -440 0 0 {name=p3 lab=vref}
-C {devices/iopin.sym} -400 -410 0 0 {name=p4 lab=ibp}
-C {devices/ipin.sym} -400 -380 0 0 {name=p5 lab=en}
-C {devices/ipin.sym} -400 -350 0 0 {name=p6 lab=enb}
-C {devices/opin.sym} -400 -320 0 0 {name=p7 lab=trip}
-C {devices/iopin.sym} -400 -290 0 0 {name=p8 lab=VDD}
-C {devices/iopin.sym} -400 -260 0 0 {name=p9 lab=VSS}
+C {devices/iopin.sym} -400 -560 0 0 {name=p1 lab=vgp}
+C {devices/iopin.sym} -400 -530 0 0 {name=p2 lab=vgn}
+C {devices/iopin.sym} -400 -500 0 0 {name=p3 lab=outp}
+C {devices/iopin.sym} -400 -470 0 0 {name=p4 lab=outn}
+C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=vref}
+C {devices/iopin.sym} -400 -410 0 0 {name=p6 lab=vcm}
+C {devices/iopin.sym} -400 -380 0 0 {name=p7 lab=ibp}
+C {devices/ipin.sym} -400 -350 0 0 {name=p8 lab=rst}
+C {devices/ipin.sym} -400 -320 0 0 {name=p9 lab=en}
+C {devices/ipin.sym} -400 -290 0 0 {name=p10 lab=enb}
+C {devices/opin.sym} -400 -260 0 0 {name=p11 lab=trip}
+C {devices/iopin.sym} -400 -230 0 0 {name=p12 lab=VDD}
+C {devices/iopin.sym} -400 -200 0 0 {name=p13 lab=VSS}
 T {Threshold ladder} 0 -560 0 0 0.25 0.25 {}
 T {vhi and vlo sit about 0.22 V above and below vref.} 0 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -400 0 0 {name=MBL W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -172,7 +176,7 @@ T {30 nA} 40 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MXL W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l107 lab=xl}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l108 lab=ol}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l109 lab=VSS}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l109 lab=xm}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l110 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MXK W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l111 lab=xl}
@@ -256,3 +260,203 @@ C {devices/capa.sym} 600 1000 0 0 {name=Cw_trip m=1 value=10f footprint=1206 dev
 C {devices/lab_pin.sym} 600 970 0 1 {name=l165 lab=trip}
 C {devices/lab_pin.sym} 600 1030 0 1 {name=l166 lab=VSS}
 T {route to clk_drv} 620 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=MXO W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 780 0 1 {name=l201 lab=VSS}
+C {devices/lab_pin.sym} -20 750 0 0 {name=l202 lab=lo_out}
+C {devices/lab_pin.sym} 20 720 0 1 {name=l203 lab=xm}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l204 lab=VSS}
+T {in series with MXL, xl rises on either low trip} 40 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 450 0 0 {name=MYO W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1120 480 0 1 {name=l205 lab=yh}
+C {devices/lab_pin.sym} 1080 450 0 0 {name=l206 lab=hi_out}
+C {devices/lab_pin.sym} 1120 420 0 1 {name=l207 lab=ym}
+C {devices/lab_pin.sym} 1120 450 0 1 {name=l208 lab=VDD}
+T {beside MYH, yh rises on either high trip} 1140 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 300 0 0 {name=MYR W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1120 330 0 1 {name=l209 lab=ym}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=l210 lab=rst}
+C {devices/lab_pin.sym} 1120 270 0 1 {name=l211 lab=ys}
+C {devices/lab_pin.sym} 1120 300 0 1 {name=l212 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 750 0 0 {name=MXR W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 780 0 1 {name=l213 lab=VSS}
+C {devices/lab_pin.sym} 180 750 0 0 {name=l214 lab=rst}
+C {devices/lab_pin.sym} 220 720 0 1 {name=l215 lab=xm}
+C {devices/lab_pin.sym} 220 750 0 1 {name=l216 lab=VSS}
+T {The output check is ignored while rst is high, because the outputs rise from VSS with vcm for about 6 us in the reset.} 0 830 0 0 0.2 0.2 {}
+T {MYR is small, since its channel charge on ys shortens the filter of yh.} 1140 310 0 0 0.2 0.2 {}
+T {Output threshold ladder} 0 1140 0 0 0.25 0.25 {}
+T {out_hi and out_lo sit about 0.42 V above and below vcm.} 0 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1300 0 0 {name=MBO W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l217 lab=out_hi}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l218 lab=ibp}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l219 lab=VDD}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=l220 lab=VDD}
+T {same source as MBL} 40 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 1300 0 0 {name=MBR W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} -280 1330 0 1 {name=l221 lab=sink_ref}
+C {devices/lab_pin.sym} -320 1300 0 0 {name=l222 lab=ibp}
+C {devices/lab_pin.sym} -280 1270 0 1 {name=l223 lab=VDD}
+C {devices/lab_pin.sym} -280 1300 0 1 {name=l224 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -300 1450 0 0 {name=MNR W=2.2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -280 1480 0 1 {name=l225 lab=VSS}
+C {devices/lab_pin.sym} -320 1450 0 0 {name=l226 lab=sink_ref}
+C {devices/lab_pin.sym} -280 1420 0 1 {name=l227 lab=sink_ref}
+C {devices/lab_pin.sym} -280 1450 0 1 {name=l228 lab=VSS}
+T {copy of MBO into its own diode} -260 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1450 0 0 {name=MNO W=2.2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1480 0 1 {name=l229 lab=VSS}
+C {devices/lab_pin.sym} -20 1450 0 0 {name=l230 lab=sink_ref}
+C {devices/lab_pin.sym} 20 1420 0 1 {name=l231 lab=out_lo}
+C {devices/lab_pin.sym} 20 1450 0 1 {name=l232 lab=VSS}
+T {The sink mirrors a copy of the source, because a sink taken from nb differed from it by about 12 % at ss_cold and ff_hot.} -300 1530 0 0 0.2 0.2 {}
+T {Only the difference of MBO and MNO flows into vcm, a few mV on its 450 kohm.} -300 1555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1250 0 0 {name=RHO1 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1220 0 1 {name=l233 lab=out_hi}
+C {devices/lab_pin.sym} 400 1280 0 1 {name=l234 lab=hi1}
+C {devices/lab_pin.sym} 380 1250 0 0 {name=l235 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1250 0 0 {name=RLO1 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1220 0 1 {name=l236 lab=vcm}
+C {devices/lab_pin.sym} 600 1280 0 1 {name=l237 lab=lo1}
+C {devices/lab_pin.sym} 580 1250 0 0 {name=l238 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1330 0 0 {name=RHO2 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1300 0 1 {name=l239 lab=hi1}
+C {devices/lab_pin.sym} 400 1360 0 1 {name=l240 lab=hi2}
+C {devices/lab_pin.sym} 380 1330 0 0 {name=l241 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1330 0 0 {name=RLO2 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1300 0 1 {name=l242 lab=lo1}
+C {devices/lab_pin.sym} 600 1360 0 1 {name=l243 lab=lo2}
+C {devices/lab_pin.sym} 580 1330 0 0 {name=l244 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1410 0 0 {name=RHO3 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1380 0 1 {name=l245 lab=hi2}
+C {devices/lab_pin.sym} 400 1440 0 1 {name=l246 lab=hi3}
+C {devices/lab_pin.sym} 380 1410 0 0 {name=l247 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1410 0 0 {name=RLO3 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1380 0 1 {name=l248 lab=lo2}
+C {devices/lab_pin.sym} 600 1440 0 1 {name=l249 lab=lo3}
+C {devices/lab_pin.sym} 580 1410 0 0 {name=l250 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1490 0 0 {name=RHO4 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1460 0 1 {name=l251 lab=hi3}
+C {devices/lab_pin.sym} 400 1520 0 1 {name=l252 lab=hi4}
+C {devices/lab_pin.sym} 380 1490 0 0 {name=l253 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1490 0 0 {name=RLO4 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1460 0 1 {name=l254 lab=lo3}
+C {devices/lab_pin.sym} 600 1520 0 1 {name=l255 lab=lo4}
+C {devices/lab_pin.sym} 580 1490 0 0 {name=l256 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1570 0 0 {name=RHO5 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1540 0 1 {name=l257 lab=hi4}
+C {devices/lab_pin.sym} 400 1600 0 1 {name=l258 lab=hi5}
+C {devices/lab_pin.sym} 380 1570 0 0 {name=l259 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1570 0 0 {name=RLO5 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1540 0 1 {name=l260 lab=lo4}
+C {devices/lab_pin.sym} 600 1600 0 1 {name=l261 lab=lo5}
+C {devices/lab_pin.sym} 580 1570 0 0 {name=l262 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1650 0 0 {name=RHO6 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1620 0 1 {name=l263 lab=hi5}
+C {devices/lab_pin.sym} 400 1680 0 1 {name=l264 lab=hi6}
+C {devices/lab_pin.sym} 380 1650 0 0 {name=l265 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1650 0 0 {name=RLO6 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1620 0 1 {name=l266 lab=lo5}
+C {devices/lab_pin.sym} 600 1680 0 1 {name=l267 lab=lo6}
+C {devices/lab_pin.sym} 580 1650 0 0 {name=l268 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1730 0 0 {name=RHO7 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1700 0 1 {name=l269 lab=hi6}
+C {devices/lab_pin.sym} 400 1760 0 1 {name=l270 lab=hi7}
+C {devices/lab_pin.sym} 380 1730 0 0 {name=l271 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1730 0 0 {name=RLO7 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1700 0 1 {name=l272 lab=lo6}
+C {devices/lab_pin.sym} 600 1760 0 1 {name=l273 lab=lo7}
+C {devices/lab_pin.sym} 580 1730 0 0 {name=l274 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1810 0 0 {name=RHO8 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1780 0 1 {name=l275 lab=hi7}
+C {devices/lab_pin.sym} 400 1840 0 1 {name=l276 lab=hi8}
+C {devices/lab_pin.sym} 380 1810 0 0 {name=l277 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1810 0 0 {name=RLO8 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1780 0 1 {name=l278 lab=lo7}
+C {devices/lab_pin.sym} 600 1840 0 1 {name=l279 lab=lo8}
+C {devices/lab_pin.sym} 580 1810 0 0 {name=l280 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1890 0 0 {name=RHO9 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1860 0 1 {name=l281 lab=hi8}
+C {devices/lab_pin.sym} 400 1920 0 1 {name=l282 lab=vcm}
+C {devices/lab_pin.sym} 380 1890 0 0 {name=l283 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1890 0 0 {name=RLO9 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1860 0 1 {name=l284 lab=lo8}
+C {devices/lab_pin.sym} 600 1920 0 1 {name=l285 lab=out_lo}
+C {devices/lab_pin.sym} 580 1890 0 0 {name=l286 lab=VSS}
+T {3.6 Mohm per side in 9 segments of 400 um} 360 1980 0 0 0.2 0.2 {}
+T {Output upper comparator} 900 1140 0 0 0.25 0.25 {}
+T {Regular NMOS inputs, since out_hi sits 1.2 to 1.45 V above VSS.} 900 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1300 0 0 {name=MUL1 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 1330 0 1 {name=l287 lab=hi_diode}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=l288 lab=hi_diode}
+C {devices/lab_pin.sym} 920 1270 0 1 {name=l289 lab=VDD}
+C {devices/lab_pin.sym} 920 1300 0 1 {name=l290 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1300 0 0 {name=MUL2 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1330 0 1 {name=l291 lab=hi_out}
+C {devices/lab_pin.sym} 1280 1300 0 0 {name=l292 lab=hi_diode}
+C {devices/lab_pin.sym} 1320 1270 0 1 {name=l293 lab=VDD}
+C {devices/lab_pin.sym} 1320 1300 0 1 {name=l294 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1450 0 0 {name=MUR W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1480 0 1 {name=l295 lab=hi_tail}
+C {devices/lab_pin.sym} 880 1450 0 0 {name=l296 lab=out_hi}
+C {devices/lab_pin.sym} 920 1420 0 1 {name=l297 lab=hi_diode}
+C {devices/lab_pin.sym} 920 1450 0 1 {name=l298 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1450 0 0 {name=MUP W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1480 0 1 {name=l299 lab=hi_tail}
+C {devices/lab_pin.sym} 1280 1450 0 0 {name=l300 lab=outp}
+C {devices/lab_pin.sym} 1320 1420 0 1 {name=l301 lab=hi_out}
+C {devices/lab_pin.sym} 1320 1450 0 1 {name=l302 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1450 0 0 {name=MUN W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1480 0 1 {name=l303 lab=hi_tail}
+C {devices/lab_pin.sym} 1480 1450 0 0 {name=l304 lab=outn}
+C {devices/lab_pin.sym} 1520 1420 0 1 {name=l305 lab=hi_out}
+C {devices/lab_pin.sym} 1520 1450 0 1 {name=l306 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1600 0 0 {name=MUT W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1630 0 1 {name=l307 lab=VSS}
+C {devices/lab_pin.sym} 1080 1600 0 0 {name=l308 lab=nb}
+C {devices/lab_pin.sym} 1120 1570 0 1 {name=l309 lab=hi_tail}
+C {devices/lab_pin.sym} 1120 1600 0 1 {name=l310 lab=VSS}
+T {tail 45 nA} 1140 1610 0 0 0.2 0.2 {}
+T {One reference device, so a differential swing trips near out_hi rather than beyond it.} 1300 1670 0 0 0.2 0.2 {}
+T {Output lower comparator} 1900 1140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 1300 0 0 {name=MDT W=1 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1330 0 1 {name=l311 lab=lo_tail}
+C {devices/lab_pin.sym} 2080 1300 0 0 {name=l312 lab=ibp}
+C {devices/lab_pin.sym} 2120 1270 0 1 {name=l313 lab=VDD}
+C {devices/lab_pin.sym} 2120 1300 0 1 {name=l314 lab=VDD}
+T {tail 45 nA} 2140 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1450 0 0 {name=MDP W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1480 0 1 {name=l315 lab=lo_diode}
+C {devices/lab_pin.sym} 1880 1450 0 0 {name=l316 lab=outp}
+C {devices/lab_pin.sym} 1920 1420 0 1 {name=l317 lab=lo_tail}
+C {devices/lab_pin.sym} 1920 1450 0 1 {name=l318 lab=lo_tail}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1450 0 0 {name=MDN W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1480 0 1 {name=l319 lab=lo_diode}
+C {devices/lab_pin.sym} 2080 1450 0 0 {name=l320 lab=outn}
+C {devices/lab_pin.sym} 2120 1420 0 1 {name=l321 lab=lo_tail}
+C {devices/lab_pin.sym} 2120 1450 0 1 {name=l322 lab=lo_tail}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1450 0 0 {name=MDR W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 1480 0 1 {name=l323 lab=lo_out}
+C {devices/lab_pin.sym} 2280 1450 0 0 {name=l324 lab=out_lo}
+C {devices/lab_pin.sym} 2320 1420 0 1 {name=l325 lab=lo_tail}
+C {devices/lab_pin.sym} 2320 1450 0 1 {name=l326 lab=lo_tail}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1600 0 0 {name=MDL1 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1630 0 1 {name=l327 lab=VSS}
+C {devices/lab_pin.sym} 1880 1600 0 0 {name=l328 lab=lo_diode}
+C {devices/lab_pin.sym} 1920 1570 0 1 {name=l329 lab=lo_diode}
+C {devices/lab_pin.sym} 1920 1600 0 1 {name=l330 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1600 0 0 {name=MDL2 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2320 1630 0 1 {name=l331 lab=VSS}
+C {devices/lab_pin.sym} 2280 1600 0 0 {name=l332 lab=lo_diode}
+C {devices/lab_pin.sym} 2320 1570 0 1 {name=l333 lab=lo_out}
+C {devices/lab_pin.sym} 2320 1600 0 1 {name=l334 lab=VSS}
+T {Each output sees one NMOS and one PMOS gate of the same size.} 1900 1670 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 1000 0 0 {name=Cw_outp m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 970 0 1 {name=l335 lab=outp}
+C {devices/lab_pin.sym} 800 1030 0 1 {name=l336 lab=VSS}
+T {equal on outp and outn} 820 1010 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 1000 0 0 {name=Cw_outn m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1000 970 0 1 {name=l337 lab=outn}
+C {devices/lab_pin.sym} 1000 1030 0 1 {name=l338 lab=VSS}
+C {devices/capa.sym} 1200 1000 0 0 {name=Cw_vcm m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1200 970 0 1 {name=l339 lab=vcm}
+C {devices/lab_pin.sym} 1200 1030 0 1 {name=l340 lab=VSS}
