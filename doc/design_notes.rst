@@ -365,16 +365,41 @@ ff_hot     +440             -436             1.10 to 1.38       0.65            
 OUTN and OUTP give the same thresholds within 0.1 mV when the swing is reversed. The detector drew
 about 0.28 uA before, so the output check adds about 0.32 uA at tt.
 
+The whole amplifier was run with the new detector on the schematic, with the results below. In
+``wake`` (+30 mV held through power-down) each run kept a single reset, and the outputs came no closer
+to the thresholds above than the margin given, from the release of the reset to the end of the run. The
+20 mV step of ``typ`` at tt left READY high, with a peak of 0.413 V at the output and a step gain of
+20.001.
+
+=========  ==============  =================  ============  =============  =====================
+Corner     wake_us (us)    ready_err_uv (uV)  idd_ua (uA)   ipd_na (nA)    Window margin (V)
+=========  ==============  =================  ============  =============  =====================
+tt         50.5            0.0008             57.35         0.30           0.10
+ss_cold    50.5            0.090 to 0.105     54.74         0.25           0.10
+ff_hot     54.0            0.0039             63.47         1.84           0.11
+=========  ==============  =================  ============  =============  =====================
+
+In the 300 mV overload of ``mode_overload`` (``bench/modes/modes.toml``, tt, schematic, co-simulated
+sequencer) READY fell 3.8 us after the overload began and stayed low through it, while the sequence
+restarted every 30 us. READY rose again 85.0 us after the overload ended, with an output error of
+0.0002 % of full scale in the first period. The mode record still passes, since READY is high at the
+end and the output was back within 0.1 % of full scale 44.0 us after the overload.
+
 39. Output check during the wake-up reset
 =========================================
 
-The first output check held the sequencer in reset during every wake-up, and READY came 2.5 us late at
+The first output check held the sequencer in reset during every wake-up, and READY came 6.3 us late at
 tt (``wake``, schematic). The outputs are clamped to VSS in power-down and their common mode follows vcm
-up at about 0.1 V/us after the release, so they stayed below vcm - 0.42 V for about 5 us. The check
+up at about 0.1 V/us after the release, so they stayed below vcm - 0.42 V for about 5.5 us. The check
 is now ignored while ``rst`` is high, through an NMOS beside ``MXO`` and a PMOS in series with ``MYO``.
 The outputs are held at zero differential during the reset anyway, and an overload that persists trips
-again 1.5 us after each release. A first low-threshold gate of 2/1 um on ``ys`` shortened the filter from
+again after each release (6.8 us later in ``mode_overload`` at tt). A first low-threshold gate of 2/1 um on ``ys`` shortened the filter from
 1.60 to 1.16 us at tt and to 0.58 us at ff_hot, because the charge of its gate and junctions reached
 the 5 x 5 um MIM of ``yh``. The gate is now a 0.42/0.5 um high-threshold device, and the filter is back
 to the figures of note 38. Parking the comparator outputs high instead drew 11.8 uA in power-down at
 tt, because the parked output forward-biased the well of the lower comparator's pair.
+
+Note that an output trip now ends as soon as ``rst`` rises, so ``cm_trip`` lasted only about 2 ns in
+``mode_overload`` at tt. The restart is then timed by the loop through the sequencer's own ``rst_bias``
+output, which did restart the sequence every time there. A minimum width for the restart in ``clk_drv``
+would add margin.

@@ -283,7 +283,7 @@ C {devices/lab_pin.sym} 180 750 0 0 {name=l214 lab=rst}
 C {devices/lab_pin.sym} 220 720 0 1 {name=l215 lab=xm}
 C {devices/lab_pin.sym} 220 750 0 1 {name=l216 lab=VSS}
 T {The output check is ignored while rst is high, because the outputs rise from VSS with vcm for about 6 us in the reset.} 0 830 0 0 0.2 0.2 {}
-T {MYR is small, since its channel charge on ys shortens the filter of yh.} 1140 310 0 0 0.2 0.2 {}
+T {Keep MYR small, because a larger gate on ys shortened the yh filter to 0.6 us at ff_hot.} 1140 310 0 0 0.2 0.2 {}
 T {Output threshold ladder} 0 1140 0 0 0.25 0.25 {}
 T {out_hi and out_lo sit about 0.42 V above and below vcm.} 0 1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1300 0 0 {name=MBO W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
