@@ -101,7 +101,8 @@ pair asserts ``cm_trip`` once its excursion lasts about 1.5 us, so that the chop
 it. The two low comparators share the slow stage on ``xl`` through series NMOS, and the two high
 comparators share the stage on ``yh`` through parallel PMOS. ``clk_drv`` takes ``cm_trip`` into the
 sequencer's asynchronous reset beside PD and the power-on reset, without switching off ``vddl``, so
-READY falls and the whole wake-up sequence repeats.
+READY falls and the whole wake-up sequence repeats. The output comparators are ignored while ``rst`` is
+high, because the outputs rise from VSS with vcm during the reset.
 
 The output window is wider than full scale (0.3 V per output) with its step overshoot and the chopping
 ripple left before the RRL has settled, and narrower than the linear range of the class-AB stage, which

@@ -369,7 +369,10 @@ The whole amplifier was run with the new detector on the schematic, with the res
 ``wake`` (+30 mV held through power-down) each run kept a single reset, and the outputs came no closer
 to the thresholds above than the margin given, from the release of the reset to the end of the run. The
 20 mV step of ``typ`` at tt left READY high, with a peak of 0.413 V at the output and a step gain of
-20.001.
+20.001. In ``dc`` at tt and 2.5 V (one nominal run) READY stayed high through the step to +30 mV and
+the swing to -30 mV, with the output between -0.640 and +0.620 V. In ``cm_step`` at ss_cold a 0.4 V
+step either way still restarted the sequence once, 1.68 and 1.85 us after the step, with an error below
+0.0001 % of full scale once READY was high again.
 
 =========  ==============  =================  ============  =============  =====================
 Corner     wake_us (us)    ready_err_uv (uV)  idd_ua (uA)   ipd_na (nA)    Window margin (V)
