@@ -37,7 +37,8 @@ The chopping phase ``ch`` from ``seq`` is split by ``clk_drv`` into non-overlapp
 high every chopper is crossed and the opamp gain is negative. The closed-loop gain from INP - INN to
 OUTP - OUTN is then +20 in both phases.
 
-The table below lists the control nets. The logic-driven nets swing on ``vddl``.
+The table below lists the control nets. The logic-driven nets swing on ``vddl``, except the four HV
+lines, whose output stages sit on VDD so that they can be parked high in power-down.
 
 ========  ==========  =====================================================================
 Net       Domain      Function
@@ -47,8 +48,8 @@ p1, p2    vddl        free-running non-overlapping phases (CH_out, RRL demodulat
 p1b, p2b  vddl        complements of p1 and p2 for transmission gates
 g1, g2    vddl        gated phases, both low while rst_bias is high (CH_fb)
 g1b, g2b  vddl        complements of g1 and g2
-h1, h2    vddl        HV coupled gate drive, same timing as g1 and g2 through matched drivers
-hr, hrb   vddl        HV reset drive and its complement; hr follows rst_hv
+h1, h2    VDD         HV coupled gate drive, same timing as g1 and g2 through matched drivers
+hr, hrb   VDD         HV reset drive and its complement; hr follows rst_hv
 rst       VDD         zero-differential reset, high while rst_bias is high and in power-down
 rstb      VDD         complement of rst
 rrst      VDD         RRL integrator reset, high while rst_rrl is high and in power-down
@@ -99,6 +100,20 @@ ladder on vref, about 115 nA) and asserts ``cm_trip`` once an excursion lasts ab
 chopping spikes never trip it. ``clk_drv`` takes ``cm_trip`` into the sequencer's asynchronous reset
 beside PD and the power-on reset, without switching off ``vddl``, so READY falls and the whole wake-up
 sequence repeats. The detector draws about 0.28 uA awake and is parked low in power-down.
+
+In power-down ``clk_drv`` holds the inputs of the h1, h2, hr and hrb output stages low, so the four
+lines park at VDD and each coupling MIM unit carries its common mode less VDD instead of the full
+common mode. At the release all four lines fall, h1 is pulsed high from about 100 to 220 ns and hrb
+rises at the end of that pulse. This primes the cross-coupled restorers of ``chop_hv``, so gp2, gn2 and
+gr sit on their inputs before ``rst_hv`` rises and the first reset and chopping phases get the full
+gate swing. The delays come from an always-on chain of long-channel inverters started by ``en``.
+
+``clk_drv`` also detects a missing clock. Two timers on ``vddl`` charge a 0.8 pF MIM unit from a stack
+of long PMOS, one while CLK is low and one while it is high, and each is cleared in the other level.
+When either passes its inverter threshold, ``clk_lost`` joins ``pd_hold``, ``por`` and ``cm_trip`` in
+the sequencer's asynchronous reset, so READY falls and the wake-up repeats once CLK returns. The
+timeout is about 3.3 us at tt, 5.5 us at ss_cold and 2.3 us at ff_hot. The detector draws about 0.3 uA
+awake and nothing in power-down.
 
 4. Sequencer
 ============

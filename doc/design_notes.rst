@@ -334,3 +334,105 @@ extracted ratio is 0.864 to 0.890 at the three corners (hand-run deck on the ext
 they hold 5.02 V after a 5 V common-mode ramp in power-down (``bench/blocks/chop_hv_tb.sp``), where the
 vpp cells were rated above 5.03 V and the kit gives the MIM model for 0 to 5 V, so the stress is an open
 item. Holding h1, h2, hr and hrb high in power-down would cap it near 3.2 V.
+
+38. Coupling MIM units at the full common mode in power-down
+============================================================
+
+``clk_drv`` held h1, h2, hr and hrb low in power-down, so after a 5 V common-mode ramp every coupling
+MIM unit of ``chop_hv`` held 5.02 V, at the edge of the kit's 0 to 5 V MIM model (note 37). The four
+lines now park at VDD. The isolation pull-downs hold the inputs of their output stages low, and the
+output PMOS are hvt devices on VDD with their wells on VDD. With the wells on vddh, which collapses in
+power-down, a parked line would feed that rail through the PMOS drain junction. The h NMOS became a
+stack of two 8 um devices, and the replicas gr_1 and gr_2 got hvt PMOS and stacked NMOS in the same
+ratio. The turn-on skew is 0.29, 0.50 and 0.22 ns in phase 1 and 0.38, 0.32 and 0.25 ns in phase 2 at
+tt, ss_cold and ff_hot (``bench/blocks/clk_drv_tb.sp``, schematic), against 0.30, 0.49 and 0.21 ns and
+0.40, 0.37 and 0.25 ns before.
+
+The table below gives the peak voltage across each pair of coupling MIM units in power-down, over the
+ramp from 2.5 V down to 0 V and up to 5 V (``bench/blocks/chop_hv_tb.sp``, schematic, lines driven as
+``clk_drv`` drives them).
+
+==========  ======  ===========  ==========
+Units       tt (V)  ss_cold (V)  ff_hot (V)
+==========  ======  ===========  ==========
+gp1 to h1   2.74    2.86         2.74
+gp2 to h2   2.74    2.86         2.74
+gn1 to h1   2.71    2.83         2.71
+gn2 to h2   2.71    2.83         2.71
+gr to hr    2.71    2.83         2.71
+grb to hrb  2.71    2.83         2.71
+==========  ======  ===========  ==========
+
+Note that parking changes nothing while the amplifier is awake. At 5 V common mode the units of the
+phase that is off still hold 5.015 V between chopping edges, as before.
+
+When the parked lines fall at the release, each HV gate is kicked about 1.7 V below its input and
+clamps near -0.6 V on the drain junction of its restorer. Only the restorer of its partner gate can
+bring it back, so the first reset and the first chopping phase would have started about 0.6 V short.
+An always-on chain of long-channel inverters, started by ``en``, now pulses h1 high shortly after the
+release and holds hrb low until the pulse ends. The pulse restores gp2 and gn2, and the rise of hrb
+restores gr, before ``rst_hv`` rises. The table below lists the wake-up figures of
+``bench/blocks/clk_drv_tb.sp`` (schematic). The gate levels are taken against the local input.
+
+==============================================  ===========  ===========  ===========
+Figure                                          tt           ss_cold      ff_hot
+==============================================  ===========  ===========  ===========
+h1 priming pulse after the release (ns)         96 to 219    132 to 296   87 to 202
+``rst_hv`` rises after the release (ns)         1352         1352         727
+lowest of gr, gp2, gn2 before ``rst_hv`` (mV)   -1.9         -4.8         -2.5
+reset gate gr (V)                               1.686        1.525        1.842
+gates in the first h2 phase (V)                 1.750        1.590        1.906
+gates in the first h1 phase (V)                 1.749        1.591        1.904
+gates late in the run (V)                       1.748        1.591        1.904
+gate left near threshold after entry (V)        0.74         0.83         0.73
+==============================================  ===========  ===========  ===========
+
+Entering power-down, both lines of a pair go high while one gate of the pair is already high, and the
+restorers race. The gate that was conducting stays near its threshold and decays by subthreshold
+leakage from there (the last row, 4 us after the entry). A parked pair cannot end with both gates on
+their inputs, because each restorer conducts only while the other gate is high. The two devices left
+in weak conduction lie on the same phase line and connect different plates, so no path from INP to INN
+is formed.
+
+39. READY held while the clock was stopped
+==========================================
+
+With CLK stopped while awake, READY stayed high and the output drifted to 0.132 % of full scale in
+20 us (``mode_clock_stop`` of ``make modes``). ``clk_drv`` now carries a missing-clock detector on
+``vddl``. Two timers charge a 20 x 20 um MIM unit (about 0.8 pF) from a stack of eight L 8 PMOS with
+grounded gates, one while CLK is low and one while it is high, and each is cleared by an NMOS in the
+other level. A timer that passes its inverter threshold sets ``clk_lost``, which joins ``pd_hold``,
+``por`` and ``cm_trip`` in ``srst_n``. The sequencer then holds its reset, READY falls through ``rdy``,
+and the wake-up repeats from the first CLK edge after the clock returns. ``vddl`` is off in power-down,
+so the detector draws nothing there.
+
+A first version switched the gates of the PMOS stacks with CLK. The 115 fF of stack gate cost 0.33 uA
+per timer at 1.6 MHz, and the stack on the CLK pin kicked the collapsed ``vddl`` to 0.14 V in power-down.
+The stacks now conduct continuously and a minimum PMOS switch between stack and timer toggles with CLK,
+so a stack draws current only while its timer charges.
+
+The table below gives the timeout from the last CLK edge to ``clk_lost``. The tt, ss_cold and ff_hot
+figures for a clock stopped low come from ``bench/blocks/clk_drv_tb.sp``, the others from a hand-run
+deck on the same ``clk_drv`` netlist (schematic).
+
+==================  =================  ==================
+Corner              CLK held low (us)  CLK held high (us)
+==================  =================  ==================
+tt                  3.33               3.33
+ss_cold             5.54               5.54
+ff_hot              2.34               2.34
+ss_cold at 1.98 V   2.72               2.72
+ff_hot at 1.62 V    4.07               4.07
+==================  =================  ==================
+
+The shortest timeout is 3.7 CLK periods, and while CLK runs a timer peaks at 0.10 V (tt) against an
+inverter threshold near half of VDD. ``clk_lost`` rises by up to 0.38 V for a few nanoseconds while
+``vddl`` comes up, which ``pd_hold`` covers, and ``srst`` stays low from its release to the clock stop
+at every corner. After the clock returns, ``clk_lost`` clears at the first rising CLK edge and
+``rst_hv`` rises again 1.5 us later (clk_drv_tb).
+
+In the whole amplifier (``mode_clock_stop``, tt, extracted core) READY falls 3.24 us after CLK is held
+low, when the output is still 0.024 % of full scale from its settled value, and the zero-differential
+reset then holds the output until the clock returns. The ``wake`` bench at tt reads ``wake_us`` 50.5 us,
+``ready_err_uv`` 0.036 uV, ``idd_ua`` 57.34 uA and ``ipd_na`` 0.314 nA, against 50.5 us, 0.028 uV,
+57.03 uA and 0.288 nA before the detector and the parking.

@@ -23,15 +23,22 @@ rinn inno inn {rsrc}
 * ------------------------------------------------------------------
 * gate drive: wake, reset, chopping, power-down, wake again
 * ------------------------------------------------------------------
+
+* As clk_drv drives them: every line parked high in power-down, then at the
+* wake all low, a priming pulse on h1 and a late rise of hrb before the
+* reset, and phase 2 first once chopping starts.
 vh1  h1s  0 pwl(0u 0 10.05u 0 10.051u {vdd} 14.95u {vdd} 14.951u 0 20.05u 0 20.051u {vdd} 24.95u {vdd} 24.951u 0
 + 30.05u 0 30.051u {vdd} 34.95u {vdd} 34.951u 0 40.05u 0 40.051u {vdd} 44.95u {vdd} 44.951u 0
-+ 85.05u 0 85.051u {vdd} 89.95u {vdd} 89.951u 0 95.05u 0 95.051u {vdd} 99.95u {vdd} 99.951u 0)
++ 50u 0 50.001u {vdd} 75u {vdd} 75.001u 0 75.1u 0 75.101u {vdd} 75.25u {vdd} 75.251u 0
++ 90.05u 0 90.051u {vdd} 94.95u {vdd} 94.951u 0 100.05u 0 100.051u {vdd} 104.95u {vdd} 104.951u 0)
 vh2  h2s  0 pwl(0u 0 15.05u 0 15.051u {vdd} 19.95u {vdd} 19.951u 0 25.05u 0 25.051u {vdd} 29.95u {vdd} 29.951u 0
 + 35.05u 0 35.051u {vdd} 39.95u {vdd} 39.951u 0 45.05u 0 45.051u {vdd} 49.95u {vdd} 49.951u 0
-+ 90.05u 0 90.051u {vdd} 94.95u {vdd} 94.951u 0 100.05u 0 100.051u {vdd} 104.95u {vdd} 104.951u 0)
-vhr  hrs  0 pwl(0u 0 3u 0 3.001u {vdd} 10u {vdd} 10.001u 0 77u 0 77.001u {vdd} 85u {vdd} 85.001u 0)
-vhrb hrbs 0 pwl(0u 0 1u 0 1.001u {vdd} 2.95u {vdd} 2.951u 0 10.05u 0 10.051u {vdd} 50u {vdd} 50.001u 0
-+ 75u 0 75.001u {vdd} 76.95u {vdd} 76.951u 0 85.05u 0 85.051u {vdd})
++ 50u 0 50.001u {vdd} 75u {vdd} 75.001u 0
++ 85.05u 0 85.051u {vdd} 89.95u {vdd} 89.951u 0 95.05u 0 95.051u {vdd} 99.95u {vdd} 99.951u 0)
+vhr  hrs  0 pwl(0u 0 3u 0 3.001u {vdd} 10u {vdd} 10.001u 0 50u 0 50.001u {vdd} 75u {vdd} 75.001u 0
++ 77u 0 77.001u {vdd} 85u {vdd} 85.001u 0)
+vhrb hrbs 0 pwl(0u 0 1u 0 1.001u {vdd} 2.95u {vdd} 2.951u 0 10.05u 0 10.051u {vdd} 75u {vdd} 75.001u 0
++ 75.25u 0 75.251u {vdd} 76.95u {vdd} 76.951u 0 85.05u 0 85.051u {vdd})
 rh1  h1s  h1  {rdrv}
 rh2  h2s  h2  {rdrv}
 rhr  hrs  hr  {rdrv}
@@ -126,18 +133,25 @@ let pd_gr  = f5
 let pd_grb = f6
 print pd_gp1 pd_gp2 pd_gn1 pd_gn2 pd_gr pd_grb
 
+* primed gates just before the reset, on their inputs
+meas tran q1 find vp2 at=76.9u
+meas tran q2 find vn2 at=76.9u
+let primed_p2_mv = 1000 * q1
+let primed_n2_mv = 1000 * q2
+print primed_p2_mv primed_n2_mv
+
 * wake after the ramp: reset gate, plates, first phases
 meas tran w1 find vrb at=76.9u
 meas tran w2 find vr  at=76.9u
 meas tran w3 find vr  at=84.9u
 meas tran w4 find ep3 at=84.9u
 meas tran w5 find ep5 at=84.9u
-meas tran w6 find vp1 at=89.9u
-meas tran w7 find vn1 at=89.9u
-meas tran w8 find vp2 at=94.9u
-meas tran w9 find vn2 at=94.9u
-meas tran w10 find vp1 at=99.9u
-meas tran w11 find vn1 at=99.9u
+meas tran w6 find vp2 at=89.9u
+meas tran w7 find vn2 at=89.9u
+meas tran w8 find vp1 at=94.9u
+meas tran w9 find vn1 at=94.9u
+meas tran w10 find vp2 at=99.9u
+meas tran w11 find vn2 at=99.9u
 let wake_grb    = w1
 let wake_gr_pre = w2
 let vgs_rst_wake = w3
@@ -147,7 +161,7 @@ let vgs_on_w2 = min(w8, w9)
 let vgs_on_w3 = min(w10, w11)
 print wake_grb wake_gr_pre vgs_rst_wake wake_rst_mv vgs_on_w1 vgs_on_w2 vgs_on_w3
 
-* voltage across the coupling capacitors, whole run
+* voltage across each pair of coupling MIM units, whole run and power-down
 let vc1 = abs(v(gp1) - v(h1))
 let vc2 = abs(v(gp2) - v(h2))
 let vc3 = abs(v(gn1) - v(h1))
@@ -162,6 +176,19 @@ meas tran m5 max vc5
 meas tran m6 max vc6
 let vcc_max = max(max(max(m1, m2), max(m3, m4)), max(m5, m6))
 print vcc_max
+meas tran r1 max vc1 from=50u to=75u
+meas tran r2 max vc2 from=50u to=75u
+meas tran r3 max vc3 from=50u to=75u
+meas tran r4 max vc4 from=50u to=75u
+meas tran r5 max vc5 from=50u to=75u
+meas tran r6 max vc6 from=50u to=75u
+let vcc_pd_gp1 = r1
+let vcc_pd_gp2 = r2
+let vcc_pd_gn1 = r3
+let vcc_pd_gn2 = r4
+let vcc_pd_gr  = r5
+let vcc_pd_grb = r6
+print vcc_pd_gp1 vcc_pd_gp2 vcc_pd_gn1 vcc_pd_gn2 vcc_pd_gr vcc_pd_grb
 
 * input leakage in power-down before the wake
 meas tran l1 avg i(vinp) from=0.1u to=0.9u

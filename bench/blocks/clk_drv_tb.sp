@@ -11,6 +11,7 @@
 .temp 27
 
 .param vcm=2.5 vdiff=30m vmid={vdd/2} vref=0.5 t_release=20u
+.param t_stop=113.625u t_resume=119.875u t_pd=124u t_wake=128u
 .option trtol=1
 .options num_threads=1
 
@@ -21,11 +22,15 @@
 vdd   vdd_src 0 {vdd}
 vmeas vdd_src vdd 0
 
-vpd  pd_src  0 pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
+vpd  pd_src  0 pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0 {t_pd} 0 {t_pd+2n} {vdd}
++                  {t_wake} {vdd} {t_wake+2n} 0)
 rpd  pd_src  pd 1k
 
-* 1.6 MHz, 2 ns edges, 200 ohm as in the whole-circuit benches
-vclk clk_src 0 pulse(0 {vdd} 100n 2n 2n 310.5n 625n)
+* 1.6 MHz, 2 ns edges, 200 ohm as in the whole-circuit benches; held low
+* from t_stop to t_resume, both in the middle of a low phase
+vclk clk_run 0 pulse(0 {vdd} 100n 2n 2n 310.5n 625n)
+vgate gate 0 pwl(0 1 {t_stop} 1 {t_stop+2n} 0 {t_resume} 0 {t_resume+2n} 1)
+bclk clk_src 0 v = v(clk_run) * v(gate)
 rclk clk_src clk 200
 
 * --------------------------------------------------------------------------
@@ -91,13 +96,15 @@ cenb   enb   0 100f
 cready ready 0 20f
 
 .save v(vdd) v(vddl) v(xclk.vddh) v(srst) v(rst) v(rst_bias) v(ch) v(smp) v(rs) v(rsb)
++     v(hr) v(hrb) v(gr) v(grb) v(rst_hv) v(clk) v(xclk.clk_lost) v(xclk.timer_low) v(xclk.timer_high)
++     v(xclk.prime_h1_n) v(xclk.prime_hrb_n) v(pd)
 +     v(p1) v(p1b) v(p2) v(p2b) v(g1) v(g1b) v(g2) v(g2b) v(h1) v(h2) v(ready) i(vmeas)
 +     v(inp) v(inn) v(gp1) v(gp2) v(gn1) v(gn2) v(outp) v(outn)
 +     @m.xchv.xmp1.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xchv.xmp2.msky130_fd_pr__nfet_g5v0d10v5[vth]
 +     @m.xchv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xchv.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vth]
 +     @m.xchfb.xmn1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xchfb.xmn3.msky130_fd_pr__nfet_01v8_lvt[vth]
 +     @m.xchfb.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xchfb.xmp3.msky130_fd_pr__pfet_01v8_lvt[vth]
-.tran 10n 125u
+.tran 10n 131u
 
 .control
 run
@@ -287,6 +294,123 @@ if fb_2_code gt 0
 else
   echo "skew_2_ns = failed"
 end
+
+* ------------------------------------------------------------------------
+* HV lines parked high in power-down
+* ------------------------------------------------------------------------
+
+let h_low = min(min(v(h1), v(h2)), min(v(hr), v(hrb)))
+meas tran park_min  min h_low from=5u to=19.9u
+let park_frac = park_min / v(vdd)[0]
+echo "park_frac = $&park_frac"
+
+* gate above its own input, highest of the six, late in power-down
+let gate_p1 = v(gp1) - v(inp)
+let gate_p2 = v(gp2) - v(inp)
+let gate_n1 = v(gn1) - v(inn)
+let gate_n2 = v(gn2) - v(inn)
+let gate_r  = v(gr)  - v(inn)
+let gate_rb = v(grb) - v(inn)
+let gate_top = max(max(max(gate_p1, gate_p2), max(gate_n1, gate_n2)), max(gate_r, gate_rb))
+meas tran pd_gate_max max gate_top from=15u to=19.9u
+echo "pd_gate_max = $&pd_gate_max"
+
+* ------------------------------------------------------------------------
+* Wake priming and the gates it restores
+* ------------------------------------------------------------------------
+
+meas tran t_prime_on  when v(h1)=$&half   rise=1 td=20u
+meas tran t_prime_off when v(h1)=$&half   fall=1 td=$&t_prime_on
+meas tran t_hrb_up    when v(hrb)=$&half  rise=1 td=20u
+meas tran t_hv_rst    when v(hr)=$&half   rise=1 td=20u
+let prime_on_ns  = (t_prime_on - t_release) * 1e9
+let prime_off_ns = (t_prime_off - t_release) * 1e9
+let hrb_up_ns    = (t_hrb_up - t_release) * 1e9
+let hv_rst_ns    = (t_hv_rst - t_release) * 1e9
+echo "prime_on_ns = $&prime_on_ns"
+echo "prime_off_ns = $&prime_off_ns"
+echo "hrb_up_ns = $&hrb_up_ns"
+echo "hv_rst_ns = $&hv_rst_ns"
+
+* Just before rst_hv: gr and the phase-2 gates must sit on their inputs.
+let t_before = t_hv_rst - 20n
+meas tran pre_r  find gate_r  at=$&t_before
+meas tran pre_p2 find gate_p2 at=$&t_before
+meas tran pre_n2 find gate_n2 at=$&t_before
+let pre_gate_mv = 1000 * min(min(pre_r, pre_p2), pre_n2)
+echo "pre_gate_mv = $&pre_gate_mv"
+
+* reset drive in the middle of the reset, against the steady reset level
+let t_mid_rst = t_hv_rst + 5u
+meas tran rst_gate find gate_r at=$&t_mid_rst
+echo "rst_gate = $&rst_gate"
+
+* first two chopping phases against the last ones before the clock stop
+let t_first_end = t_h_first + 4.5u
+let t_second = t_h_first + 5u
+let t_second_end = t_h_first + 9.5u
+meas tran on_first_p  max gate_p2 from=$&t_h_first to=$&t_first_end
+meas tran on_first_n  max gate_n2 from=$&t_h_first to=$&t_first_end
+meas tran on_second_p max gate_p1 from=$&t_second to=$&t_second_end
+meas tran on_second_n max gate_n1 from=$&t_second to=$&t_second_end
+meas tran on_late_p   max gate_p1 from=100u to=110u
+meas tran on_late_n   max gate_n2 from=100u to=110u
+let first_on  = min(on_first_p, on_first_n)
+let second_on = min(on_second_p, on_second_n)
+let late_on   = min(on_late_p, on_late_n)
+echo "first_on = $&first_on"
+echo "second_on = $&second_on"
+echo "late_on = $&late_on"
+
+* ------------------------------------------------------------------------
+* Missing clock
+* ------------------------------------------------------------------------
+
+* clk_lost may rise a little while vddl comes up, inside pd_hold
+let t_awake = t_srst + 20n
+meas tran lost_awake max v(xclk.clk_lost) from=$&t_awake to=113.6u
+meas tran srst_awake max v(srst) from=$&t_awake to=113.6u
+meas tran timer_peak max v(xclk.timer_low) from=25u to=113.6u
+echo "lost_awake = $&lost_awake"
+echo "srst_awake = $&srst_awake"
+echo "timer_peak = $&timer_peak"
+
+meas tran t_lost     when v(xclk.clk_lost)=$&half rise=1 td=113.6u
+meas tran t_rdy_fall when v(ready)=$&half         fall=1 td=113.6u
+meas tran t_clear    when v(xclk.clk_lost)=$&half fall=1 td=119.85u
+meas tran t_srst_off when v(srst)=$&half          fall=1 td=119.85u
+meas tran t_hv_again when v(hr)=$&half            rise=1 td=119.85u
+* timed from the last falling CLK edge before the stop
+let t_stop_at = 113.5385u
+let t_resume_at = 119.875u
+let lost_us      = (t_lost - t_stop_at) * 1e6
+let ready_fall_us = (t_rdy_fall - t_stop_at) * 1e6
+let clear_ns     = (t_clear - t_resume_at) * 1e9
+let srst_off_ns  = (t_srst_off - t_resume_at) * 1e9
+let hv_again_ns  = (t_hv_again - t_resume_at) * 1e9
+echo "lost_us = $&lost_us"
+echo "ready_fall_us = $&ready_fall_us"
+echo "clear_ns = $&clear_ns"
+echo "srst_off_ns = $&srst_off_ns"
+echo "hv_again_ns = $&hv_again_ns"
+
+* ------------------------------------------------------------------------
+* Second power-down from chopping, and its wake
+* ------------------------------------------------------------------------
+
+meas tran pd_entry_gate max gate_top from=125u to=127.9u
+meas tran pd_entry_end  find gate_top at=127.9u
+foreach gate gate_p1 gate_p2 gate_n1 gate_n2 gate_r gate_rb
+  meas tran pd_level find $gate at=127.9u
+  echo "pd_$gate = $&pd_level"
+end
+meas tran lost_wake     max v(xclk.clk_lost) from=128u to=131u
+meas tran t_prime2      when v(h1)=$&half rise=1 td=128.01u
+let prime2_on_ns = (t_prime2 - 128u) * 1e9
+echo "pd_entry_gate = $&pd_entry_gate"
+echo "pd_entry_end = $&pd_entry_end"
+echo "lost_wake = $&lost_wake"
+echo "prime2_on_ns = $&prime2_on_ns"
 .endc
 
 .end
