@@ -420,7 +420,7 @@ Corner              CLK held low (us)  CLK held high (us)
 ==================  =================  ==================
 tt                  3.33               3.33
 ss_cold             5.54               5.54
-ff_hot              2.34               2.34
+ff_hot              2.33               2.34
 ss_cold at 1.98 V   2.72               2.72
 ff_hot at 1.62 V    4.07               4.07
 ==================  =================  ==================
@@ -433,6 +433,18 @@ at every corner. After the clock returns, ``clk_lost`` clears at the first risin
 
 In the whole amplifier (``mode_clock_stop``, tt, extracted core) READY falls 3.24 us after CLK is held
 low, when the output is still 0.024 % of full scale from its settled value, and the zero-differential
-reset then holds the output until the clock returns. The ``wake`` bench at tt reads ``wake_us`` 50.5 us,
-``ready_err_uv`` 0.036 uV, ``idd_ua`` 57.34 uA and ``ipd_na`` 0.314 nA, against 50.5 us, 0.028 uV,
-57.03 uA and 0.288 nA before the detector and the parking.
+reset then holds the output until the clock returns. The table below compares the ``wake`` bench
+(extracted core) with the sign-off run of ca28248. The ff_hot figures come from its run at 0 V common
+mode, and the 5 V run was not finished.
+
+===============  ==========  ==========  ==============  ==============
+Figure           tt before   tt now      ff_hot before   ff_hot now
+===============  ==========  ==========  ==============  ==============
+wake_us (us)     50.5        50.5        54              54
+ready_err_uv     0.028       0.036       0.0067          0.019
+idd_ua (uA)      57.03       57.34       not judged      62.82
+ipd_na (nA)      0.288       0.314       1.80            2.42
+===============  ==========  ==========  ==============  ==============
+
+The power-down current rises by 0.6 nA at ff_hot, because the NMOS of the four parked output stages
+now hold off VDD. The supply current rises by 0.3 uA, which is the detector.
