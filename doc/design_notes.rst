@@ -429,7 +429,7 @@ The shortest timeout is 3.7 CLK periods, and while CLK runs a timer peaks at 0.1
 inverter threshold near half of VDD. ``clk_lost`` rises by up to 0.38 V for a few nanoseconds while
 ``vddl`` comes up, which ``pd_hold`` covers, and ``srst`` stays low from its release to the clock stop
 at every corner. After the clock returns, ``clk_lost`` clears at the first rising CLK edge and
-``rst_hv`` rises again 1.5 us later (clk_drv_tb).
+``rst_hv`` rises again 1.24 us after that edge (clk_drv_tb).
 
 In the whole amplifier (``mode_clock_stop``, tt, extracted core) READY falls 3.24 us after CLK is held
 low, when the output is still 0.024 % of full scale from its settled value, and the zero-differential
