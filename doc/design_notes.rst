@@ -434,8 +434,8 @@ at every corner. After the clock returns, ``clk_lost`` clears at the first risin
 In the whole amplifier (``mode_clock_stop``, tt, extracted core) READY falls 3.24 us after CLK is held
 low, when the output is still 0.024 % of full scale from its settled value, and the zero-differential
 reset then holds the output until the clock returns. The table below compares the ``wake`` bench
-(extracted core) with the sign-off run of ca28248. The runs at 0 and 5 V common mode agree within
-the digits shown.
+(extracted core) with the sign-off run of ca28248, taking the worse of the runs at 0 and 5 V
+common mode.
 
 ===============  ==========  ==========  ==============  ==============
 Figure           tt before   tt now      ff_hot before   ff_hot now
