@@ -285,31 +285,17 @@ C {devices/lab_pin.sym} 220 750 0 1 {name=l216 lab=VSS}
 T {The output check is ignored while rst is high, because the outputs rise from VSS with vcm for about 6 us in the reset.} 0 830 0 0 0.2 0.2 {}
 T {Keep MYR small, because a larger gate on ys shortened the yh filter to 0.6 us at ff_hot.} 1140 310 0 0 0.2 0.2 {}
 T {Output threshold ladder} 0 1140 0 0 0.25 0.25 {}
-T {out_hi and out_lo sit about 0.42 V above and below vcm.} 0 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1300 0 0 {name=MBO W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1330 0 1 {name=l217 lab=out_hi}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l218 lab=ibp}
+T {out_hi and out_lo sit at 0.765 and 0.235 of VDD, vcm +- 0.265 VDD, a ratio at every corner.} 0 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1300 0 0 {name=MBO W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l217 lab=ladder_top}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l218 lab=enb}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l219 lab=VDD}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l220 lab=VDD}
-T {same source as MBL} 40 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 1300 0 0 {name=MBR W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} -280 1330 0 1 {name=l221 lab=sink_ref}
-C {devices/lab_pin.sym} -320 1300 0 0 {name=l222 lab=ibp}
-C {devices/lab_pin.sym} -280 1270 0 1 {name=l223 lab=VDD}
-C {devices/lab_pin.sym} -280 1300 0 1 {name=l224 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -300 1450 0 0 {name=MNR W=2.2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -280 1480 0 1 {name=l225 lab=VSS}
-C {devices/lab_pin.sym} -320 1450 0 0 {name=l226 lab=sink_ref}
-C {devices/lab_pin.sym} -280 1420 0 1 {name=l227 lab=sink_ref}
-C {devices/lab_pin.sym} -280 1450 0 1 {name=l228 lab=VSS}
-T {copy of MBO into its own diode} -260 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1450 0 0 {name=MNO W=2.2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1450 0 0 {name=MNO W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1480 0 1 {name=l229 lab=VSS}
-C {devices/lab_pin.sym} -20 1450 0 0 {name=l230 lab=sink_ref}
-C {devices/lab_pin.sym} 20 1420 0 1 {name=l231 lab=out_lo}
+C {devices/lab_pin.sym} -20 1450 0 0 {name=l230 lab=en}
+C {devices/lab_pin.sym} 20 1420 0 1 {name=l231 lab=ladder_bottom}
 C {devices/lab_pin.sym} 20 1450 0 1 {name=l232 lab=VSS}
-T {The sink mirrors a copy of the source, because a sink taken from nb differed from it by about 12 % at ss_cold and ff_hot.} -300 1530 0 0 0.2 0.2 {}
-T {Only the difference of MBO and MNO flows into vcm, a few mV on its 450 kohm.} -300 1555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 1250 0 0 {name=RHO1 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1220 0 1 {name=l233 lab=out_hi}
 C {devices/lab_pin.sym} 400 1280 0 1 {name=l234 lab=hi1}
@@ -460,3 +446,71 @@ C {devices/lab_pin.sym} 1000 1030 0 1 {name=l338 lab=VSS}
 C {devices/capa.sym} 1200 1000 0 0 {name=Cw_vcm m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1200 970 0 1 {name=l339 lab=vcm}
 C {devices/lab_pin.sym} 1200 1030 0 1 {name=l340 lab=VSS}
+
+C {sky130_fd_pr/res_high_po_0p35.sym} -900 1250 0 0 {name=RTO1 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -900 1220 0 1 {name=l901 lab=ladder_top}
+C {devices/lab_pin.sym} -900 1280 0 1 {name=l902 lab=top1}
+C {devices/lab_pin.sym} -920 1250 0 0 {name=l903 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -900 1330 0 0 {name=RTO2 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -900 1300 0 1 {name=l904 lab=top1}
+C {devices/lab_pin.sym} -900 1360 0 1 {name=l905 lab=top2}
+C {devices/lab_pin.sym} -920 1330 0 0 {name=l906 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -900 1410 0 0 {name=RTO3 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -900 1380 0 1 {name=l907 lab=top2}
+C {devices/lab_pin.sym} -900 1440 0 1 {name=l908 lab=top3}
+C {devices/lab_pin.sym} -920 1410 0 0 {name=l909 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -900 1490 0 0 {name=RTO4 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -900 1460 0 1 {name=l910 lab=top3}
+C {devices/lab_pin.sym} -900 1520 0 1 {name=l911 lab=top4}
+C {devices/lab_pin.sym} -920 1490 0 0 {name=l912 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -900 1570 0 0 {name=RTO5 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -900 1540 0 1 {name=l913 lab=top4}
+C {devices/lab_pin.sym} -900 1600 0 1 {name=l914 lab=top5}
+C {devices/lab_pin.sym} -920 1570 0 0 {name=l915 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -900 1650 0 0 {name=RTO6 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -900 1620 0 1 {name=l916 lab=top5}
+C {devices/lab_pin.sym} -900 1680 0 1 {name=l917 lab=top6}
+C {devices/lab_pin.sym} -920 1650 0 0 {name=l918 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -900 1730 0 0 {name=RTO7 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -900 1700 0 1 {name=l919 lab=top6}
+C {devices/lab_pin.sym} -900 1760 0 1 {name=l920 lab=top7}
+C {devices/lab_pin.sym} -920 1730 0 0 {name=l921 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -900 1810 0 0 {name=RTO8 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -900 1780 0 1 {name=l922 lab=top7}
+C {devices/lab_pin.sym} -900 1840 0 1 {name=l923 lab=out_hi}
+C {devices/lab_pin.sym} -920 1810 0 0 {name=l924 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -700 1250 0 0 {name=RBO1 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -700 1220 0 1 {name=l925 lab=out_lo}
+C {devices/lab_pin.sym} -700 1280 0 1 {name=l926 lab=bottom1}
+C {devices/lab_pin.sym} -720 1250 0 0 {name=l927 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -700 1330 0 0 {name=RBO2 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -700 1300 0 1 {name=l928 lab=bottom1}
+C {devices/lab_pin.sym} -700 1360 0 1 {name=l929 lab=bottom2}
+C {devices/lab_pin.sym} -720 1330 0 0 {name=l930 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -700 1410 0 0 {name=RBO3 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -700 1380 0 1 {name=l931 lab=bottom2}
+C {devices/lab_pin.sym} -700 1440 0 1 {name=l932 lab=bottom3}
+C {devices/lab_pin.sym} -720 1410 0 0 {name=l933 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -700 1490 0 0 {name=RBO4 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -700 1460 0 1 {name=l934 lab=bottom3}
+C {devices/lab_pin.sym} -700 1520 0 1 {name=l935 lab=bottom4}
+C {devices/lab_pin.sym} -720 1490 0 0 {name=l936 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -700 1570 0 0 {name=RBO5 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -700 1540 0 1 {name=l937 lab=bottom4}
+C {devices/lab_pin.sym} -700 1600 0 1 {name=l938 lab=bottom5}
+C {devices/lab_pin.sym} -720 1570 0 0 {name=l939 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -700 1650 0 0 {name=RBO6 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -700 1620 0 1 {name=l940 lab=bottom5}
+C {devices/lab_pin.sym} -700 1680 0 1 {name=l941 lab=bottom6}
+C {devices/lab_pin.sym} -720 1650 0 0 {name=l942 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -700 1730 0 0 {name=RBO7 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -700 1700 0 1 {name=l943 lab=bottom6}
+C {devices/lab_pin.sym} -700 1760 0 1 {name=l944 lab=bottom7}
+C {devices/lab_pin.sym} -720 1730 0 0 {name=l945 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -700 1810 0 0 {name=RBO8 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -700 1780 0 1 {name=l946 lab=bottom7}
+C {devices/lab_pin.sym} -700 1840 0 1 {name=l947 lab=ladder_bottom}
+C {devices/lab_pin.sym} -720 1810 0 0 {name=l948 lab=VSS}
+T {8 segments of 400 um each side, 13.6 Mohm in all} -940 1980 0 0 0.2 0.2 {}
+T {Output divider} -940 1140 0 0 0.25 0.25 {}
+T {header and footer, off in power-down} 40 1310 0 0 0.2 0.2 {}
