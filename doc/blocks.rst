@@ -97,7 +97,8 @@ correction currents at ``ip`` and ``in``, the first-stage output nodes ahead of 
 
 ``cm_det`` watches two pairs of nets. It compares vgp and vgn each with vref + 0.23 V and
 vref - 0.23 V (thresholds from a resistor ladder on vref, about 115 nA), and OUTP and OUTN each with
-vcm + 0.42 V and vcm - 0.42 V (a second ladder of 3.6 Mohm per side on vcm, also about 115 nA). Either
+0.765 and 0.235 of VDD, which is vcm +- 0.265 VDD (a divider of 13.6 Mohm from VDD to VSS with its
+midpoint on vcm, about 130 nA). Either
 pair asserts ``cm_trip`` once its excursion lasts about 1.5 us, so that the chopping spikes never trip
 it. The two low comparators share the slow stage on ``xl`` through series NMOS, and the two high
 comparators share the stage on ``yh`` through parallel PMOS. ``clk_drv`` takes ``cm_trip`` into the
@@ -107,10 +108,11 @@ high, because the outputs rise from VSS with vcm during the reset.
 
 The output window is wider than full scale (0.3 V per output) with its step overshoot and the chopping
 ripple left before the RRL has settled, and narrower than the linear range of the class-AB stage, which
-needs 0.3 V to each rail (vcm +- 0.51 V at 1.62 V). Each output carries one NMOS and one PMOS gate of
-W=1 L=1 um, the same on both sides. The ladder's sink mirrors a copy of its source, so only their
-difference flows into vcm. The detector draws about 0.6 uA awake and is parked low in power-down. The
-window, filter time and current are measured by ``bench/blocks/cm_det_tb.sp``.
+needs 0.3 V to each rail (vcm +- 0.51 V at 1.62 V). As a ratio of VDD it is the same at every process,
+resistor and temperature corner, and it widens with the supply as the linear range does. Each output
+carries one NMOS and one PMOS gate of W=1 L=1 um, the same on both sides. A header on ``enb`` and a
+footer on ``en`` open the divider in power-down. The detector draws about 0.5 uA awake and is parked
+low in power-down. The window, filter time and current are measured by ``bench/blocks/cm_det_tb.sp``.
 
 In power-down ``clk_drv`` holds the inputs of the h1, h2, hr and hrb output stages low, so the four
 lines park at VDD and each coupling MIM unit carries its common mode less VDD instead of the full

@@ -520,3 +520,30 @@ ipd_na (nA)      0.288       0.314       1.80            2.42
 
 The power-down current rises by 0.6 nA at ff_hot, because the NMOS of the four parked output stages
 now hold off VDD. The supply current rises by 0.3 uA, which is the detector.
+
+42. Output window on the resistor corner
+========================================
+
+The output thresholds of ``cm_det`` were the drop of a bias current across a poly ladder, so they
+followed the sheet resistance and its temperature coefficient. Run once at the crossings of
+``bench/crossings.toml`` (copies of ``bench/blocks/cm_det_tb.sp``, schematic), the window was
+vcm +- 0.35 V at ss_cold with low resistors, 50 mV above full scale, and vcm + 0.58 V at ff_hot with
+high resistors. The thresholds now come from a divider on VDD, with the midpoint tied to vcm, which is
+itself a divider of VDD in ``bias``. The table below gives the thresholds read with OUTP and OUTN swung
+apart at 5 mV/us, the filter time and the detector's current from the same testbench.
+
+=======================  =========  ===============  ===============  ===========  ==========
+Corner                   VDD (V)    High, OUTP (mV)  Low, OUTP (mV)   Filter (us)  Awake (uA)
+=======================  =========  ===============  ===============  ===========  ==========
+tt                       1.80       +489             -484             1.56         0.50
+ss_cold                  1.62       +437             -437             1.56         0.44
+ff_hot                   1.98       +553             -531             1.32 to 1.44 0.56
+ss_cold, high supply     1.98       +536             -532             1.92         0.50
+ff_hot, low supply       1.62       +451             -435             1.12         0.52
+ss_cold, fast passives   1.62       +437             -436             1.22         0.47
+ff_hot, slow passives    1.98       +553             -531             1.10 to 1.86 0.52
+=======================  =========  ===============  ===============  ===========  ==========
+
+At 1.62 V the window keeps 0.13 V above full scale and stays 60 mV inside the linear range of the output
+stage. OUTN gives the same thresholds as OUTP within 0.1 mV.
+

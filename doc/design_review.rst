@@ -286,8 +286,8 @@ The revised plan was read once more against the cases above. The table lists wha
      - high
      - Plateaus last only as long as the settling check needs, and the co-simulated benches keep the
        default transient tolerance (``set xtrtol=7``).
-     - ``doc/cpu_time.rst`` records every whole CI run. The summed run time is still 377 minutes
-       against the 200-minute budget (``cpu_budget`` in ``signoff/pending``).
+     - ``doc/cpu_time.rst`` records every whole CI run. The summed run time is still about 316 minutes
+       (run of ca28248) against the 200-minute budget (``cpu_budget`` in ``signoff/pending``).
    * - D3
      - Four time constants fail the 5 uV check after a full-scale swing.
      - medium

@@ -34,7 +34,7 @@ Each mode change was run once on the schematic at tt (1.8 V, 27 C) with +30 mV a
    * - supply_ramp
      - VDD from 0 to 1.8 V in 20 us with PD low
      - the power-on reset holds the sequencer, rst_bias is held for at least 20 us after the ramp, READY rises once and the output is within 0.1 % of full scale of its settled value when it does
-     - READY rose once, 107.5 us after the start of the ramp, rst_bias fell 20.0 us after its end, output error 0.000 % in the first period against the settled 0.5997 V
+     - READY rose once, 107.5 us after the start of the ramp, rst_bias fell 20.0 us after its end, output error 0.000 % in the first period against the settled 0.6000 V
      - pass
      - runs/modes/spec/mode_supply_ramp/tt
    * - cm_small
@@ -46,18 +46,18 @@ Each mode change was run once on the schematic at tt (1.8 V, 27 C) with +30 mV a
    * - cm_ramp
      - both inputs from 0 to 5 V in 10 us while awake
      - the range detector drops READY, the wake-up repeats and the output returns within 0.1 % of full scale once READY is high again
-     - READY fell once, first 2.2 us into the ramp, rose again 104.4 us after it, output error 0.001 % in the first period
-     - pass
+     - no figure: measure: no rise crossing of 0.9 after 0.00011216588027653178
+     - fail
      - runs/modes/spec/mode_cm_ramp/tt
    * - overload
      - 300 mV differential for 100 us while awake
-     - READY is high at the end and the output is back within 0.1 % of full scale within 100 us of the end of the overload
-     - READY never fell and is high at the end, output back within 0.1 % of full scale 66.5 us after the overload
+     - the output-range check drops READY during the overload and holds it low to its end, then READY rises once with the output within 0.1 % of full scale
+     - READY fell once, first 4.3 us into the overload, low at its end, rose again 86.9 us after it, output error 0.000 % in the first period
      - pass
      - runs/modes/spec/mode_overload/tt
    * - clock_stop
-     - CLK held low 20 us after READY
-     - a listed miss: READY stays high while the output drifts beyond 0.1 % of full scale, since no missing-clock detector exists yet
-     - READY is high at the end, output error 0.132 % in the last period
-     - fail
+     - CLK held low for 20 us, 20 us after READY
+     - the missing-clock detector drops READY while the output is still within 0.1 % of full scale, and READY rises once with a settled output after CLK returns
+     - READY fell 3.2 us after CLK stopped, output error 0.000 % in the period before, rose again 91.5 us after CLK returned, output error 0.000 % in the first period
+     - pass
      - runs/modes/spec/mode_clock_stop/tt
