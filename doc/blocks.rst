@@ -121,10 +121,17 @@ gate swing. The delays come from an always-on chain of long-channel inverters st
 
 ``clk_drv`` also detects a missing clock. Two timers on ``vddl`` charge a 0.8 pF MIM unit from a stack
 of long PMOS, one while CLK is low and one while it is high, and each is cleared in the other level.
-When either passes its inverter threshold, ``clk_lost`` joins ``pd_hold``, ``por`` and ``cm_trip`` in
-the sequencer's asynchronous reset, so READY falls and the wake-up repeats once CLK returns. The
-timeout is about 3.3 us at tt, 5.5 us at ss_cold and 2.3 us at ff_hot. The detector draws about 0.3 uA
-awake and nothing in power-down.
+When either passes its inverter threshold, ``clk_lost`` restarts the sequence in the same way as
+``cm_trip``, so READY falls and the wake-up repeats once CLK returns. The timeout is about 3.3 us at tt,
+5.5 us at ss_cold and 2.3 us at ff_hot. The detector draws about 0.3 uA awake and nothing in
+power-down.
+
+``cm_trip`` and ``clk_lost`` reach the sequencer through a restart stretch on VDD. Their NOR drives an
+hvt PMOS of 8 um that charges a 12 x 12 um MIM unit (``trip_hold``) within a nanosecond, and three L 8
+NMOS in series discharge it once both inputs are low again. The sequencer's asynchronous reset is
+``srst_n = nor(pd_hold, por, trip_hold)``, so ``srst`` lasts at least about 140 ns at tt (200 ns at
+ss_cold, 130 ns at ff_hot) however short the trip, and ends that long after a longer trip has cleared.
+Both inputs are low in power-down, where the stretch holds no charge and draws only leakage.
 
 4. Sequencer
 ============

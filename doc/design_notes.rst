@@ -520,3 +520,60 @@ ipd_na (nA)      0.288       0.314       1.80            2.42
 
 The power-down current rises by 0.6 nA at ff_hot, because the NMOS of the four parked output stages
 now hold off VDD. The supply current rises by 0.3 uA, which is the detector.
+
+42. Minimum width of the sequencer restart
+==========================================
+
+Because the output check of ``cm_det`` is ignored while ``rst`` is high, an output trip ended as soon as
+its own restart raised ``rst``, and ``cm_trip`` lasted about 2 ns in ``mode_overload`` (note 39). The
+sequencer's asynchronous reset then lasted only for the loop through ``srst``, ``rst_bias``, ``rst`` and
+``cm_det``, so a complete reset rested on gate delays that the co-simulated sequencer cannot show.
+``clk_drv`` now stretches ``cm_trip`` and ``clk_lost`` on VDD before they reach the sequencer. Their NOR
+drives ``trip_n``, an 8 um hvt PMOS charges a 12 x 12 um MIM unit (``trip_hold``) within a nanosecond,
+and three L 8 NMOS in series discharge it once both inputs are low again. ``trip_hold`` takes the place
+of both inputs in ``srst_n = nor(pd_hold, por, trip_hold)``. A standard-threshold charging PMOS leaked
+0.9 nA at tt in power-down (``bench/blocks/clk_drv_tb.sp``), so the device is hvt.
+
+The table below gives the restart for a 2 ns ``cm_trip`` pulse through 1 kohm in the second wake-up of
+``bench/blocks/clk_drv_tb.sp`` (schematic, transistor sequencer), with the figures that the stretch can
+move against the same bench before the change.
+
+==============================================  ===========  ===========  ===========
+Figure                                          tt           ss_cold      ff_hot
+==============================================  ===========  ===========  ===========
+``srst`` width (ns)                             142.5        200.5        133.3
+``cm_trip`` to ``srst`` (ns)                    1.1          1.4          0.9
+fully reset in the middle of ``srst``           yes          yes          yes
+``hr`` rises after ``srst`` falls (ns)          958.1        900.2        967.3
+``srst`` release after PD (us), before          0.1095       0.1522       0.0998
+``srst`` release after PD (us), now             0.1091       0.1495       0.0994
+``srst`` off after CLK returns (ns), before     234.0        232.2        235.2
+``srst`` off after CLK returns (ns), now        374.2        432.0        367.8
+power-down current (nA), before                 0.104        0.086        1.369
+power-down current (nA), now                    0.108        0.089        1.550
+==============================================  ===========  ===========  ===========
+
+Before the trip the count held two set bits and ``rst_bias`` was low. In the middle of ``srst`` the
+whole count was zero, ``rst_bias`` high and ``rdy`` low at every corner, and ``rst_hv`` rose again on
+the first clock edge after the release. After a stopped clock ``srst`` now ends up to 200 ns later, but
+``rst_hv`` still rises 1.48 us after CLK returns, because the release still lands before the same clock
+edge. The power-down current rises by 0.18 nA at ff_hot, which is the leakage of the hvt PMOS at 100 C.
+
+``mode_overload_transistor`` (``bench/modes/modes.toml``) repeats ``mode_overload`` on the transistor
+sequencer with the 10 ns step limit of ``mode_clock_stop``. The table below compares the run at ss_cold
+before the change with the run at tt after it (schematic). The ss_cold run after the change is not
+recorded here.
+
+===========================================  ==============  ==============
+Figure                                       ss_cold before  tt now
+===========================================  ==============  ==============
+READY falls after the overload begins (us)   3.9             3.8
+READY through the overload                   low             low
+``rst_bias`` rises during the overload       4               4
+READY rises after the overload ends (us)     86.9            85.0
+output error in the first period (% FS)      0.001           0.000
+===========================================  ==============  ==============
+
+The race did not show at ss_cold before the change either. Every 2 ns trip restarted the sequence,
+and ``rst_bias`` rose each time, 30.6 us apart. The stretch therefore adds margin rather than fixing a
+failure seen in simulation.

@@ -11,7 +11,7 @@
 .temp 27
 
 .param vcm=2.5 vdiff=30m vmid={vdd/2} vref=0.5 t_release=20u
-.param t_stop=113.625u t_resume=119.875u t_pd=124u t_wake=128u
+.param t_stop=113.625u t_resume=119.875u t_pd=124u t_wake=128u t_trip=154u
 .option trtol=1
 .options num_threads=1
 
@@ -33,11 +33,15 @@ vgate gate 0 pwl(0 1 {t_stop} 1 {t_stop+2n} 0 {t_resume} 0 {t_resume+2n} 1)
 bclk clk_src 0 v = v(clk_run) * v(gate)
 rclk clk_src clk 200
 
+* 2 ns trip from cm_det in the second wake, after rst_bias has fallen
+vtrip trip_src 0 pwl(0 0 {t_trip} 0 {t_trip+0.5n} {vdd} {t_trip+2n} {vdd} {t_trip+2.5n} 0)
+rtrip trip_src trip 1k
+
 * --------------------------------------------------------------------------
 * Blocks
 * --------------------------------------------------------------------------
 
-xclk  clk pd ch rst_bias rst_hv rst_rrl rdy smp 0 vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
+xclk  clk pd ch rst_bias rst_hv rst_rrl rdy smp trip vddl sclk srst p1 p1b p2 p2b g1 g1b g2 g2b
 +     h1 h2 hr hrb rst rstb rrst rrstb rs rsb en enb ready vdd 0 clk_drv
 xseq  sclk srst ch rst_bias rst_hv rst_rrl rdy smp vddl 0 seq
 
@@ -97,14 +101,16 @@ cready ready 0 20f
 
 .save v(vdd) v(vddl) v(xclk.vddh) v(srst) v(rst) v(rst_bias) v(ch) v(smp) v(rs) v(rsb)
 +     v(hr) v(hrb) v(gr) v(grb) v(rst_hv) v(clk) v(xclk.clk_lost) v(xclk.timer_low) v(xclk.timer_high)
-+     v(xclk.prime_h1_n) v(xclk.prime_hrb_n) v(pd)
++     v(xclk.prime_h1_n) v(xclk.prime_hrb_n) v(pd) v(trip) v(xclk.trip_hold) v(rdy)
++     v(xseq.phase_0_) v(xseq.phase_1_) v(xseq.phase_2_) v(xseq.period_0_) v(xseq.period_1_)
++     v(xseq.period_2_) v(xseq.period_3_)
 +     v(p1) v(p1b) v(p2) v(p2b) v(g1) v(g1b) v(g2) v(g2b) v(h1) v(h2) v(ready) i(vmeas)
 +     v(inp) v(inn) v(gp1) v(gp2) v(gn1) v(gn2) v(outp) v(outn)
 +     @m.xchv.xmp1.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xchv.xmp2.msky130_fd_pr__nfet_g5v0d10v5[vth]
 +     @m.xchv.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xchv.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vth]
 +     @m.xchfb.xmn1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xchfb.xmn3.msky130_fd_pr__nfet_01v8_lvt[vth]
 +     @m.xchfb.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth] @m.xchfb.xmp3.msky130_fd_pr__pfet_01v8_lvt[vth]
-.tran 10n 131u
+.tran 10n 157u
 
 .control
 run
@@ -411,6 +417,44 @@ echo "pd_entry_gate = $&pd_entry_gate"
 echo "pd_entry_end = $&pd_entry_end"
 echo "lost_wake = $&lost_wake"
 echo "prime2_on_ns = $&prime2_on_ns"
+
+* ------------------------------------------------------------------------
+* Short trip
+* ------------------------------------------------------------------------
+
+* The state is read at the middle of srst, where the asynchronous reset
+* has acted and the clock has not yet moved the restarted count.
+let t_trip = 154u
+meas tran bias_before find v(rst_bias) at=153.9u
+meas tran t_trip_on  when v(srst)=$&half rise=1 td=$&t_trip
+meas tran t_trip_off when v(srst)=$&half fall=1 td=$&t_trip_on
+let t_trip_mid = (t_trip_on + t_trip_off) / 2
+meas tran trip_bias find v(rst_bias) at=$&t_trip_mid
+meas tran trip_rdy  find v(rdy)      at=$&t_trip_mid
+let count_bits = v(ch) + v(xseq.phase_0_) + v(xseq.phase_1_) + v(xseq.phase_2_)
++              + v(xseq.period_0_) + v(xseq.period_1_) + v(xseq.period_2_) + v(xseq.period_3_)
+meas tran count_before find count_bits at=153.9u
+meas tran trip_count   find count_bits at=$&t_trip_mid
+meas tran t_hv_restart when v(hr)=$&half rise=1 td=$&t_trip_off
+let srst_trip_ns   = (t_trip_off - t_trip_on) * 1e9
+let trip_delay_ns  = (t_trip_on - t_trip) * 1e9
+let hv_restart_ns  = (t_hv_restart - t_trip_off) * 1e9
+let bias_before_frac = bias_before / v(vdd)[0]
+let trip_bias_frac = trip_bias / v(vdd)[0]
+let trip_rdy_frac  = trip_rdy / v(vdd)[0]
+let count_before_bits = count_before / v(vdd)[0]
+let trip_count_bits = trip_count / v(vdd)[0]
+let trip_reset = (bias_before_frac lt 0.1) * (count_before_bits gt 0.9)
++              * (trip_bias_frac gt 0.9) * (trip_rdy_frac lt 0.1) * (trip_count_bits lt 0.1)
+echo "srst_trip_ns = $&srst_trip_ns"
+echo "trip_delay_ns = $&trip_delay_ns"
+echo "bias_before_frac = $&bias_before_frac"
+echo "count_before_bits = $&count_before_bits"
+echo "trip_bias_frac = $&trip_bias_frac"
+echo "trip_rdy_frac = $&trip_rdy_frac"
+echo "trip_count_bits = $&trip_count_bits"
+echo "trip_reset = $&trip_reset"
+echo "hv_restart_ns = $&hv_restart_ns"
 .endc
 
 .end
