@@ -154,11 +154,32 @@ chopping periods after the reset, about 91 us after PD falls, when the output ha
 small fraction of 0.1 % of full scale. A PD pulse of any length restarts the whole sequence, and so does
 a supply ramp with PD low, through the power-on reset in ``clk_drv``.
 
+In power-down the four HV drive lines are parked at VDD, so the gate coupling capacitors of the input
+chopper carry the common mode less VDD. At the release the lines fall and a short pulse on h1
+restores the switch gates before the reset phase begins.
+
+While awake, three supervisors drop READY and restart the whole wake-up sequence. The table below lists
+them with their thresholds (schematic, ``bench/blocks/cm_det_tb.sp`` and
+``bench/blocks/clk_drv_tb.sp``). Each restart holds the sequencer's reset for at least 130 ns.
+
+=====================  ==========================================  ==========================
+Supervisor             Condition                                   Time to trip
+=====================  ==========================================  ==========================
+Virtual-ground range   vgp or vgn outside vref +- 0.23 V            about 1.5 us
+Output range           OUTP or OUTN outside vcm +- 0.265 VDD        1.1 to 1.9 us
+Missing clock          no CLK edge                                  2.3 to 5.5 us
+=====================  ==========================================  ==========================
+
+The output check is ignored while the zero-differential reset is held, because the outputs rise from
+VSS with vcm after the release. A condition that persists holds READY low, and READY rises once the
+wake-up has completed with the condition cleared.
+
 8. Restrictions of use
 ======================
 
-CLK must keep running while the amplifier is awake. If it stops, READY stays high while the output
-drifts (0.13 % of full scale in the mode-change run), because no missing-clock detector is built.
+CLK must keep running while the amplifier is awake. If it stops, READY falls 3.2 us later (tt,
+``make modes``), while the output is still within 0.1 % of full scale, and the wake-up repeats from the
+first CLK edge after the clock returns.
 
 The input common mode may move while the amplifier is awake only within the first stage's window. A
 step couples through Cin onto vgp and vgn almost in full. A step of 0.1 V moves them by 110 mV and the
@@ -167,12 +188,14 @@ vref +- 0.23 V for about 1.5 us, the range detector drops READY and repeats the 
 is valid again when READY rises, about 93 us later (0.4 V steps at ss_cold in ``cm_step``, a 0-to-5 V
 ramp in 10 us in ``make modes``).
 
-READY does not flag an overload. A differential input beyond the full scale of +-30 mV drives the output
-into its swing limits, and after 100 us at 300 mV the output was back within 0.1 % of full scale 66.5 us
-after the overload ended, with READY high throughout.
+A differential input beyond the full scale of +-30 mV drives the outputs out of the output window.
+After 100 us at 300 mV, READY fell 4.3 us into the overload, stayed low to its end and rose again
+86.9 us after it, with the output within 0.1 % of full scale (tt, ``make modes``).
 
-The coupling capacitors of the input chopper's gate drive hold the full common mode. After a 5 V
-common-mode ramp in power-down they hold 5.02 V, at the edge of the 0 to 5 V range of the kit's MIM model.
+The coupling capacitors of the input chopper's gate drive are single MIM units. While awake, the units
+of the phase that is off hold the input voltage, up to 5.015 V at a common mode of 5 V with full scale,
+15 mV beyond the 0 to 5 V over which the kit gives the MIM model. In power-down they hold at most
+2.86 V after a 5 V common-mode ramp.
 
 9. Model and sequencer
 ======================

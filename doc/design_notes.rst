@@ -603,3 +603,21 @@ output error in the first period (% FS)      0.001           0.000
 The race did not show at ss_cold before the change either. Every 2 ns trip restarted the sequence,
 and ``rst_bias`` rose each time, 30.6 us apart. The stretch therefore adds margin rather than fixing a
 failure seen in simulation.
+
+44. CH_fb NMOS below threshold at ss_cold
+=========================================
+
+At ss_cold the lvt NMOS of the feedback chopper needs about 0.78 V of gate drive with its source at
+vcm + 0.1 V and gets 0.71 V (g1 and g2 reach 1.62 V, vddh dips to 1.56 V on an edge), so on the upper
+output the transmission gate conducts through its PMOS alone, in both phases. ``bench/blocks/clk_drv_tb.sp``
+timed the phase-1 NMOS on OUTN and the phase-2 NMOS on OUTP, which made it look like a phase-2 fault
+(copy of the testbench timing all four devices, schematic). Body ties do not help in a chopper, because
+an off switch holds the whole output difference.
+
+Native NMOS (``nfet_05v0_nvt``, 1/0.9 um) in place of the four chopping lvt devices conduct in both phases
+with 483 mV of drive at ss_cold, but the on-resistance rose from 2.15 to 6.46 kohm at tt, the settling at
+ss_cold from 3.4 to 6.5 ns, ``rrl_damping`` at ff_hot from 14.6 to 15.3 % and the ripple by about 10 %
+(``dc`` at tt and ss_cold, ``rrl`` at ff_hot, ``--samples 0``). A native device with its gate at VSS is
+off only while its terminals stay above about 0.2 V, and the RRL demodulators sit at 0.25 V at ff_hot.
+The lvt gates were kept. At ss_cold the PMOS alone gives 5.2 kohm at most and settles in 3.4 ns
+(``bench/blocks/chop_lv_tb.sp``), and ``offset``, ``gain_error`` and ``ripple`` are met there.

@@ -101,9 +101,11 @@ named beside it.
    * - R11
      - READY stays high if CLK stops while awake.
      - margin risk
-     - CLK must run while awake (datasheet); a missing-clock detector is a later addition.
-     - ``make modes`` stops CLK after READY: READY stays high and the output drifts 0.13 % of full
-       scale. A listed miss (``clock_stop`` in ``signoff/pending``) until a missing-clock detector exists.
+     - A missing-clock detector in ``clk_drv`` restarts the sequence 2.3 to 5.5 us after the last CLK
+       edge (design note 41).
+     - ``bench/blocks/clk_drv_tb.sp`` prints the timeout. ``make modes`` stops CLK for 20 us after
+       READY: READY falls 3.2 us later with the output within 0.1 % of full scale and rises once after
+       the clock returns (``doc/modes.rst``).
    * - R12
      - Halving the capacitor that sets the bandwidth can raise the phase margin, so the planted
        compensation fault might catch nothing.
@@ -306,3 +308,56 @@ The revised plan was read once more against the cases above. The table lists wha
      - The up clamp starts near vref + 0.3 V and the down side is the pseudo-resistors' own
        conduction below vref - 0.2 V; the noise bench includes the clamps.
      - ``noise`` at ff_hot; ``bench/blocks/pseudo_res_tb.sp``; ``cm_step`` for the range detector that catches a kick out of the window.
+
+5. Review of the supervision additions
+======================================
+
+The HV lines parked high in power-down, the missing-clock detector and the output-range check were
+reviewed as a plan by a reviewer who had no part in them, with single-device runs of the kit's models
+and hand calculations. The table below lists the findings and one more from the overload runs (V5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - V1
+     - An output window of vcm +- 0.42 V made as a bias current across poly follows the sheet
+       resistance and its temperature coefficient, and a full-scale step with ripple before the RRL
+       settles could trip it and loop the wake-up.
+     - likely miss in use
+     - The window is a divider ratio of VDD, vcm +- 0.265 VDD (design note 42).
+     - ``bench/blocks/cm_det_tb.sp`` at the three corners and the four crossings; ``wake`` at every
+       corner fails on a second reset.
+   * - V2
+     - The h1 pulse at the release might not lift the HV gates above threshold at ss_cold, leaving the
+       first phases short of gate drive.
+     - margin risk
+     - None needed. The gates sit within 4.8 mV of their inputs before ``rst_hv`` rises and the first
+       h1 and h2 phases reach the same level as later ones (design note 40).
+     - ``bench/blocks/clk_drv_tb.sp`` at tt, ss_cold and ff_hot.
+   * - V3
+     - A supply ramp with PD low gives no release edge, so the priming does not run and the reset gate
+       might keep its parked level.
+     - likely miss in use
+     - None needed at tt and ss_cold. READY rose once, 110 us after the start of the ramp, with the
+       output settled.
+     - ``mode_supply_ramp`` of ``make modes`` at tt, and once at ss_cold outside the record.
+   * - V4
+     - Parking changes nothing while awake. At 5 V common mode the units of the phase that is off
+       hold the input, up to 5.015 V.
+     - margin risk
+     - Two MIM units in series per gate would halve it. Not built.
+     - ``bench/blocks/chop_hv_tb.sp``; ``coupling_cap_stress`` in ``signoff/pending``.
+   * - V5
+     - The output check is ignored while ``rst`` is high, so an overload trip ended after about 2 ns
+       and the restart depended on the race through the sequencer's flops.
+     - margin risk
+     - A pulse stretcher in ``clk_drv`` holds ``srst`` for 133 to 200 ns (design note 43).
+     - ``bench/blocks/clk_drv_tb.sp`` (2 ns trip); ``mode_overload_transistor`` in
+       ``bench/modes/modes.toml`` at tt.
+

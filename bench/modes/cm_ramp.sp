@@ -16,7 +16,7 @@ xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt_cosim
 .param t_clock_resume=2
 .param t_event=110u
 .param t_end=120u
-.param t_stop=250u
+.param t_stop=340u
 
 Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     pwl(0 {vcm+vin/2} {t_event} {vcm+vin/2} {t_end} {vcm+5+vin/2})
