@@ -157,7 +157,7 @@ model: build
 # Mode changes of the whole amplifier, outside CI
 # --------------------------------------------------------------------------
 
-MODES      := pd_short pd_long supply_ramp cm_small cm_ramp overload clock_stop
+MODES      := pd_short pd_long supply_ramp cm_small cm_ramp overload overload_transistor clock_stop
 
 modes: build
 	@mkdir -p runs

@@ -587,8 +587,9 @@ edge. The power-down current rises by 0.18 nA at ff_hot, which is the leakage of
 
 ``mode_overload_transistor`` (``bench/modes/modes.toml``) repeats ``mode_overload`` on the transistor
 sequencer with the 10 ns step limit of ``mode_clock_stop``. The table below compares the run at ss_cold
-before the change with the run at tt after it (schematic). The ss_cold run after the change is not
-recorded here.
+before the change with the run at tt after it (schematic). Both ran with the earlier output window of
+note 39, set by a bias current, and the ss_cold run after the change was not completed. The record of
+``make modes`` (``doc/modes.rst``) holds a run at tt on the final circuit.
 
 ===========================================  ==============  ==============
 Figure                                       ss_cold before  tt now

@@ -358,6 +358,6 @@ and hand calculations. The table below lists the findings and one more from the 
        and the restart depended on the race through the sequencer's flops.
      - margin risk
      - A pulse stretcher in ``clk_drv`` holds ``srst`` for 133 to 200 ns (design note 43).
-     - ``bench/blocks/clk_drv_tb.sp`` (2 ns trip); ``mode_overload_transistor`` in
-       ``bench/modes/modes.toml`` at tt.
+     - ``bench/blocks/clk_drv_tb.sp`` (2 ns trip); ``mode_overload_transistor`` of ``make modes``
+       (transistor sequencer, ``doc/modes.rst``).
 

@@ -30,6 +30,8 @@ set expectations {
                 {the range detector drops READY, the wake-up repeats and the output returns within 0.1 % of full scale once READY is high again}
     overload    {300 mV differential for 100 us while awake}
                 {the output-range check drops READY during the overload and holds it low to its end, then READY rises once with the output within 0.1 % of full scale}
+    overload_transistor {as overload, with the transistor sequencer}
+                {as for overload}
     clock_stop  {CLK held low for 20 us, 20 us after READY}
                 {the missing-clock detector drops READY while the output is still within 0.1 % of full scale, and READY rises once with a settled output after CLK returns}
 }
@@ -135,7 +137,7 @@ proc modes::judge {mode run} {
             set pass [expr {$error <= 0.1}]
             set seen "[falls [llength $falls]], first [us [expr {[lindex $falls 0] - $t_event}]] us into the ramp, rose again [us [expr {$again - $t_end}]] us after it, output error [pct $error] % in the first period"
         }
-        overload {
+        overload - overload_transistor {
             set reference [before $run $t_event]
             set falls [measure::crossings $t $ready $half fall $t_event $t_end]
             if {[llength $falls] == 0} {

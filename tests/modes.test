@@ -95,7 +95,7 @@ test modes-verdicts {a clean pulse passes, READY high on a stopped clock fails a
     record $root
 } -cleanup {
     file delete -force $root
-} -result {1 {pd_short pass pd_long {not run} supply_ramp {not run} cm_small {not run} cm_ramp {not run} overload {not run} clock_stop fail}}
+} -result {1 {pd_short pass pd_long {not run} supply_ramp {not run} cm_small {not run} cm_ramp {not run} overload {not run} overload_transistor {not run} clock_stop fail}}
 
 test modes-early-ready {READY back 50 us after a pulse fails the mode} -setup {
     file delete -force $root
@@ -149,7 +149,7 @@ test modes-clock-stop {READY down 3 us after CLK stops and settled after it retu
     file delete -force $root
     make_mode $root clock_stop $clock_params 265e-6 [clock_columns 3e-6]
 } -body {
-    lrange [lindex [record $root] 1] 12 13
+    lrange [lindex [record $root] 1] 14 15
 } -cleanup {
     file delete -force $root
 } -result {clock_stop pass}
@@ -158,7 +158,7 @@ test modes-clock-stop-late {READY down 12 us after CLK stops, with the output 3 
     file delete -force $root
     make_mode $root clock_stop $clock_params 265e-6 [clock_columns 12e-6]
 } -body {
-    lrange [lindex [record $root] 1] 12 13
+    lrange [lindex [record $root] 1] 14 15
 } -cleanup {
     file delete -force $root
 } -result {clock_stop fail}
