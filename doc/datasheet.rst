@@ -185,8 +185,10 @@ The input common mode may move while the amplifier is awake only within the firs
 step couples through Cin onto vgp and vgn almost in full. A step of 0.1 V moves them by 110 mV and the
 output is back within 0.1 % of full scale after 5 us with READY high. Where vgp or vgn leaves
 vref +- 0.23 V for about 1.5 us, the range detector drops READY and repeats the wake-up, and the output
-is valid again when READY rises, about 93 us later (0.4 V steps at ss_cold in ``cm_step``, a 0-to-5 V
-ramp in 10 us in ``make modes``).
+is valid again when READY rises, about 93 us later (0.4 V steps at ss_cold in ``cm_step``). After a
+0-to-5 V ramp in 10 us the first repeated wake-up drove the output out of its window, so the wake-up ran
+twice and READY rose 140 us after the ramp, with the output settled (tt, ``make modes``). The cause of
+that excursion is an open item in ``signoff/pending``.
 
 A differential input beyond the full scale of +-30 mV drives the outputs out of the output window.
 After 100 us at 300 mV, READY fell 4.3 us into the overload, stayed low to its end and rose again
@@ -217,6 +219,7 @@ corners and a 5 % derate (``seq_flow``). Their figures are rows of the table in 
 
 The sign-off runs in CI on every landing (``make test``). What is not met is listed in
 ``signoff/pending``, each item with its reason. The mode changes of ``make modes`` are recorded in
-``doc/modes.rst``, run on the schematic at tt before the last changes to the RRL's Gm5 and to the
-coupling capacitors of the drawn core. The summed run time of a whole sign-off is recorded in
+``doc/modes.rst``, run on the schematic at tt with the supervisors of section 7 built. The runs of the
+PD pulses, the supply ramp and the small common-mode step were made before the restart stretch was
+added, which none of them triggers. The summed run time of a whole sign-off is recorded in
 ``doc/cpu_time.rst``.
