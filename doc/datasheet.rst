@@ -192,7 +192,7 @@ that excursion is an open item in ``signoff/pending``.
 
 A differential input beyond the full scale of +-30 mV drives the outputs out of the output window.
 After 100 us at 300 mV, READY fell 4.3 us into the overload, stayed low to its end and rose again
-86.9 us after it, with the output within 0.1 % of full scale (tt, ``make modes``).
+87.5 us after it, with the output within 0.1 % of full scale (tt, ``make modes``).
 
 The coupling capacitors of the input chopper's gate drive are single MIM units. While awake, the units
 of the phase that is off hold the input voltage, up to 5.015 V at a common mode of 5 V with full scale,
