@@ -113,6 +113,12 @@ wall time on a clean clone. Its summed run time, estimated from the file times o
 about 316 minutes: ``dc`` 161, ``wake`` 55, ``cmrr`` 52, ``typ`` 35, ``cm_step`` 7, ``rrl`` 5 and every
 other bench under 2 (faults not counted).
 
+The run of commit cfd4d0d, with the missing-clock detector, the output-range check and the parked HV
+lines, passed on a clean clone in 82 minutes of wall time. It shared the 8 cores with up to four
+mode-change runs of ``make modes`` for most of that time, so its file-time estimate of about
+606 minutes summed (``dc`` 364, ``typ`` 79, ``cmrr`` 77, ``wake`` 42 and more) overstates the cost of
+the circuit and is not compared with the runs above.
+
 4. Attempts on the summed run time
 ==================================
 
