@@ -178,7 +178,7 @@ wake-up has completed with the condition cleared.
 ======================
 
 CLK must keep running while the amplifier is awake. If it stops, READY falls 3.2 us later (tt,
-``make modes``), while the output is still within 0.1 % of full scale, and the wake-up repeats from the
+schematic, ``make modes``), while the output is still within 0.1 % of full scale, and the wake-up repeats from the
 first CLK edge after the clock returns.
 
 The input common mode may move while the amplifier is awake only within the first stage's window. A
@@ -187,17 +187,17 @@ output is back within 0.1 % of full scale after 5 us with READY high. Where vgp 
 vref +- 0.23 V for about 1.5 us, the range detector drops READY and repeats the wake-up, and the output
 is valid again when READY rises, about 93 us later (0.4 V steps at ss_cold in ``cm_step``). After a
 0-to-5 V ramp in 10 us the first repeated wake-up drove the output out of its window, so the wake-up ran
-twice and READY rose 140 us after the ramp, with the output settled (tt, ``make modes``). The cause of
+twice and READY rose 140 us after the ramp, with the output settled (tt, schematic, ``make modes``). The cause of
 that excursion is an open item in ``signoff/pending``.
 
 A differential input beyond the full scale of +-30 mV drives the outputs out of the output window.
 After 100 us at 300 mV, READY fell 4.3 us into the overload, stayed low to its end and rose again
-87.5 us after it, with the output within 0.1 % of full scale (tt, ``make modes``).
+87.5 us after it, with the output within 0.1 % of full scale (tt, schematic, ``make modes``).
 
 The coupling capacitors of the input chopper's gate drive are single MIM units. While awake, the units
 of the phase that is off hold the input voltage, up to 5.015 V at a common mode of 5 V with full scale,
 15 mV beyond the 0 to 5 V over which the kit gives the MIM model. In power-down they hold at most
-2.86 V after a 5 V common-mode ramp.
+2.86 V after a 5 V common-mode ramp (``bench/blocks/chop_hv_tb.sp``, schematic, design note 40).
 
 9. Model and sequencer
 ======================
