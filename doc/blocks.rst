@@ -125,7 +125,7 @@ gate swing. The delays come from an always-on chain of long-channel inverters st
 of long PMOS, one while CLK is low and one while it is high, and each is cleared in the other level.
 When either passes its inverter threshold, ``clk_lost`` restarts the sequence in the same way as
 ``cm_trip``, so READY falls and the wake-up repeats once CLK returns. The timeout is about 3.3 us at tt,
-5.5 us at ss_cold and 2.3 us at ff_hot. The detector draws about 0.3 uA awake and nothing in
+5.5 us at ss_cold and 2.3 us at ff_hot (``bench/blocks/clk_drv_tb.sp``, schematic). The detector draws about 0.3 uA awake and nothing in
 power-down.
 
 ``cm_trip`` and ``clk_lost`` reach the sequencer through a restart stretch on VDD. Their NOR drives an

@@ -622,3 +622,15 @@ ss_cold from 3.4 to 6.5 ns, ``rrl_damping`` at ff_hot from 14.6 to 15.3 % and th
 off only while its terminals stay above about 0.2 V, and the RRL demodulators sit at 0.25 V at ff_hot.
 The lvt gates were kept. At ss_cold the PMOS alone gives 5.2 kohm at most and settles in 3.4 ns
 (``bench/blocks/chop_lv_tb.sp``), and ``offset``, ``gain_error`` and ``ripple`` are met there.
+
+45. Second restart after a common-mode ramp
+===========================================
+
+After a 0-to-5 V common-mode ramp in 10 us while awake, the range detector restarts the sequence as
+intended, but in the repeated wake-up the differential output rose to 1.02 V 11.7 us after ``rst_bias``
+fell, and the output check restarted the sequence a second time (``mode_cm_ramp`` of ``make modes``, tt,
+schematic). READY rose 140 us after the ramp with the output settled, where it rose after about 104 us
+before the output check existed. A wake-up from power-down at 5 V common mode shows no such excursion
+(``wake``). The cause is not found. A sample held in the RRL through a restart without power-down is
+suspected and was not checked, so no fix is built and the item stands in ``signoff/pending``.
+
