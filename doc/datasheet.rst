@@ -91,7 +91,10 @@ capacitance).
 =============================
 
 The table below gives every row of the sign-off with its limit and its worst figure at each corner,
-over every mismatch sample and common mode that the row runs. Rows marked stretch gate nothing. The
+over every mismatch sample and common mode that the row runs. Its figures come from the sign-off run of
+commit ca28248, on the circuit before the parked HV lines with wake priming, the missing-clock detector
+and the restart stretch were added to ``clk_drv`` and the output window to ``cm_det`` (section 7). No
+whole sign-off of the current circuit has replaced the table yet. Rows marked stretch gate nothing. The
 source column says where each figure comes from. "Extracted core" means the whole amplifier with the
 drawn ``crux_front`` as its extracted layout and every other block as schematic. "Schematic" means
 block or loop benches on the schematic leaves, which bias inner nets of the front end or avoid the kit's
@@ -102,6 +105,21 @@ transistors. The noise is an estimate from the white floor of ``.noise`` on the 
 input switches' on-resistance noise added, because ngspice has no periodic noise analysis.
 
 .. include:: datasheet_rows.rst
+
+The five mismatch samples of the table understate the spread. Over the 30 further draws of ``make mc``
+(tt, 2.5 V common mode, extracted core, run of commit 36d88a7, ``doc/mc_record.rst``) the worst
+``offset`` is 6.08 uV and the worst ``gain_error`` 0.129 %, 3.4 and 2.2 times the worst of the table at
+tt.
+
+The ``ripple`` row is the sum of the amplitudes of the 100 kHz and 200 kHz tones of the differential
+output over one chopping period, at zero input and after each full-scale step (``scripts/post_dc.tcl``).
+It is not the peak deviation of the output. At full scale the output carries a short spike at each
+chopping edge, and its peak deviation from the period mean fails the 2 mV stretch target. In ``dc`` at
+tt, 2.5 V common mode and nominal mismatch (``signoff sim --samples 0``, commit 5c80c29, extracted core)
+the peak deviation is 13.6 mV at +30 mV and at -30 mV, and the output stays more than 2 mV from the
+mean for about 1.1 us of each period (read off the run's output waveform over the last whole period of
+each plateau). At zero input it is 0.08 mV, and the ``ripple`` figure of the same run is 0.43 mV. The
+spike carries almost no net area, so the tones stay small (design note 46).
 
 The drawn core is also judged alone on its extracted layout (``signoff/crux_front.toml``): zero DRC
 errors, an LVS match, and the row ``front_offset``, the input-referred offset that clock coupling and
@@ -151,7 +169,10 @@ through a two-flop synchroniser. The zero-differential reset holds both Cin inpu
 Cfb output plates at VCM and the differential output at zero for two chopping periods, and is released
 in the middle of a half-period, so that the input arrives as an ordinary step. READY rises nine
 chopping periods after the reset, about 91 us after PD falls, when the output has settled to within a
-small fraction of 0.1 % of full scale. A PD pulse of any length restarts the whole sequence, and so does
+small fraction of 0.1 % of full scale. Every settling figure of this datasheet (``wake_up``,
+``ready_error`` and the 0.1 % statements of sections 7 and 8) is read on the output averaged over one
+chopping period, as ``scripts/post_wake.tcl`` does, and not on its instantaneous value, which carries
+the spikes at the chopping edges (section 5). A PD pulse of any length restarts the whole sequence, and so does
 a supply ramp with PD low, through the power-on reset in ``clk_drv``.
 
 In power-down the four HV drive lines are parked at VDD, so the gate coupling capacitors of the input

@@ -634,3 +634,15 @@ before the output check existed. A wake-up from power-down at 5 V common mode sh
 (``wake``). The cause is not found. A sample held in the RRL through a restart without power-down is
 suspected and was not checked, so no fix is built and the item stands in ``signoff/pending``.
 
+
+46. Output spike at the chopping edges
+======================================
+
+At full scale the differential output dips by about 13.6 mV right after a chopping edge, overshoots by
+about 3 mV and has decayed within about 1.5 us (``dc`` at tt, 2.5 V common mode, ``--samples 0``,
+commit 5c80c29, extracted core). At zero input the deviation stays below 0.1 mV, so the spike grows
+with the output. Its net area is small, and the ``ripple`` row, which sums the 100 kHz and 200 kHz
+tones, reads 0.43 mV in the same run, while the peak deviation from the period mean fails the 2 mV
+stretch target. CH_fb moving Cfb between OUTP and OUTN while the step of the input chopper on Cin
+arrives through the coupled HV gate drive is the likely cause, and was not checked. No fix is built,
+and the item stands in ``signoff/pending``.

@@ -53,6 +53,9 @@ on 8 cores, and both configurations ended SIGNOFF PASS: `crux_front` (zero DRC e
 `front_offset` 1.03 to 1.64 uV, layout fault caught by lvs) and `crux_shunt` (every locked and own row
 met at every corner and sample, the three planted faults caught). The worst figure of every row at each
 corner, with its source, is in the datasheet, `doc/datasheet.rst` section 5, generated from that run.
+Those figures are of the circuit of ca28248, before the parked HV lines with wake priming, the
+missing-clock detector and the restart stretch in `clk_drv` and the output window in `cm_det` were
+added, and stand until a sign-off run of the current circuit replaces the table.
 In `dc`, `cmrr` and `cm_step` the sequencer is co-simulated in Icarus through ideal XSPICE bridges;
 `typ` and `wake` simulate its kit cells as transistors. The open design items are in `signoff/pending`.
 
