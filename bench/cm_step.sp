@@ -20,10 +20,16 @@ Vinp   inps  0     pwl(0 {vcm+vin/2} {t_step} {vcm+vin/2} {t_step+t_edge} {vcm+d
 Vinn   inns  0     pwl(0 {vcm-vin/2} {t_step} {vcm-vin/2} {t_step+t_edge} {vcm+dvcm-vin/2})
 
 .save v(xdut.rst_bias) v(xdut.xcore.vref) v(xdut.xcore.cm_trip)
+* Co-simulated sequencer: reltol 1e-3 and xtrtol 14 halve the time points of
+* the 1e-4 and 7 that the transistor-sequencer benches keep; offset, gain and
+* ripple of two mismatch draws moved by at most 0.03 uV, 0.003 % and 0.04 mV
+* (doc/cpu_time.rst section 5).
+.option reltol=1e-3
 .tran 100n {t_stop}
 
 * Raw points, no linearize, as in dc.
 .control
+set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 run

@@ -20,9 +20,15 @@ Vinp   inps  0     pwl(0 {vcm_low} {t_ramp} {vcm_low} {t_ramp+10u} {vcm_high})
 Vinn   inns  0     pwl(0 {vcm_low} {t_ramp} {vcm_low} {t_ramp+10u} {vcm_high})
 
 .save v(xdut.rst_bias)
+* Co-simulated sequencer: reltol 1e-3 and xtrtol 14 halve the time points of
+* the 1e-4 and 7 that the transistor-sequencer benches keep; offset, gain and
+* ripple of two mismatch draws moved by at most 0.03 uV, 0.003 % and 0.04 mV
+* (doc/cpu_time.rst section 5).
+.option reltol=1e-3
 .tran 100n {t_stop}
 
 .control
+set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 run

@@ -19,11 +19,17 @@ Vinp   inps  0     pwl(0 {vcm} {t_plus} {vcm} {t_plus+200n} {vcm+vfs/2} {t_minus
 Vinn   inns  0     pwl(0 {vcm} {t_plus} {vcm} {t_plus+200n} {vcm-vfs/2} {t_minus} {vcm-vfs/2} {t_minus+400n} {vcm+vfs/2})
 
 .save v(xdut.rst_bias)
+* Co-simulated sequencer: reltol 1e-3 and xtrtol 14 halve the time points of
+* the 1e-4 and 7 that the transistor-sequencer benches keep; offset, gain and
+* ripple of two mismatch draws moved by at most 0.03 uV, 0.003 % and 0.04 mV
+* (doc/cpu_time.rst section 5).
+.option reltol=1e-3
 .tran 100n {t_stop}
 
 * Raw points, no linearize: the chopping spikes are nanoseconds wide and
 * a resampled grid would alias them into the period means.
 .control
+set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 run

@@ -2,9 +2,11 @@
 
 .include ../spice/crux_opamp.spice
 .include ../spice/crux_shunt.spice
+.include ../spice/crux_shunt_cosim.spice
 .include stimulus.inc
 
-xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt
+* The sequencer is co-simulated here as in dc; wake runs its kit cells.
+xdut   inp inn outp outn clk pd ready ibias vdd_m 0 crux_shunt_cosim
 
 .param vcm=2.5
 .param vstep=20m
@@ -16,12 +18,12 @@ Vpd    pds   0     pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 Vinp   inps  0     pwl(0 {vcm} {t_step} {vcm} {t_step+100n} {vcm+vstep/2})
 Vinn   inns  0     pwl(0 {vcm} {t_step} {vcm} {t_step+100n} {vcm-vstep/2})
 
-* A 10 ns step limit, because after a step of 60 to 80 ns onto a clock
-* breakpoint the trapezoidal rule flips the transistor flip-flops of the
-* sequencer before their clock moves, and the counter loses counts.
-.tran 100n {t_stop} 0 10n
+* reltol 1e-3 and xtrtol 14 as in dc (doc/cpu_time.rst section 5).
+.option reltol=1e-3
+.tran 100n {t_stop}
 
 .control
+set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 run

@@ -124,9 +124,10 @@ gate swing. The delays come from an always-on chain of long-channel inverters st
 ``clk_drv`` also detects a missing clock. Two timers on ``vddl`` charge a 0.8 pF MIM unit from a stack
 of long PMOS, one while CLK is low and one while it is high, and each is cleared in the other level.
 When either passes its inverter threshold, ``clk_lost`` restarts the sequence in the same way as
-``cm_trip``, so READY falls and the wake-up repeats once CLK returns. The timeout is about 3.3 us at tt,
-5.5 us at ss_cold and 2.3 us at ff_hot (``bench/blocks/clk_drv_tb.sp``, schematic). The detector draws about 0.3 uA awake and nothing in
-power-down.
+``cm_trip``, so READY falls and the wake-up repeats once CLK returns. The timeout is about 3.5 us at tt,
+5.8 us at ss_cold and 2.5 us at ff_hot (``bench/blocks/clk_drv_tb.sp``, schematic). Each stack conducts
+all the time while awake, into its timer or through the timer's reset, and nothing flows in power-down
+(design note 47).
 
 ``cm_trip`` and ``clk_lost`` reach the sequencer through a restart stretch on VDD. Their NOR drives an
 hvt PMOS of 8 um that charges a 12 x 12 um MIM unit (``trip_hold``) within a nanosecond, and three L 8

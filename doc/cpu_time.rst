@@ -9,8 +9,10 @@ crux-shunt CPU time
 1. Simulation rate
 ==================
 
-The whole amplifier is simulated in ngspice with one thread per run and ``reltol=1e-4``, which the
-offset allocation needs for its 5 uV numerical floor (with no mismatch ``dc`` reads 0.01 uV at tt). The
+The whole amplifier is simulated in ngspice with one thread per run. The benches with the transistor
+sequencer (``typ``, ``wake``) use ``reltol=1e-4``; the co-simulated ``dc``, ``cmrr`` and ``cm_step``
+use ``reltol=1e-3`` and ``xtrtol=14`` since section 5 (with no mismatch ``dc`` read 0.01 uV at tt at
+1e-4). The
 1.6 MHz clock sets the time step. In a 30 us window of ``dc`` at tt (co-simulated sequencer, schematic,
 one run alone on this 8-core machine), 70 % of the time points lie within 3 ns after a CLK edge, about
 30 points an edge, although only one CLK edge in 16 moves the chopper. The table below lists the
@@ -40,8 +42,8 @@ settings that were tried on that window.
      - 15.4
      - no, no faster
 
-The transistor sequencer of ``typ`` and ``wake`` needs a 10 ns step limit (design note 26), which costs
-about 1.6 times the time points of those two benches.
+The transistor sequencer of ``wake`` (and of ``typ`` until section 5) needs a 10 ns step limit (design
+note 26), which costs about 1.6 times the time points of those benches.
 
 2. Timed sign-off run
 =====================
@@ -152,3 +154,93 @@ of every sample reached that tolerance only in its last one or two periods. Neit
 the runs can therefore shrink without weakening a row, so the sign-off stays above 200 minutes of summed
 run time. Divided over 2 cores, the 377 minutes of that run would take about 190 minutes of wall time,
 above CI's 120.
+
+5. A slower machine
+===================
+
+The machine that runs CI now (8 cores, AMD EPYC at 2.0 GHz) is slower per core than the one of the
+sections above. Two lone ``dc`` runs side by side on it (``signoff sim signoff/crux_shunt.toml dc
+--corner tt --samples 0 --at vcm=2.5``, extracted core) took 6.9 minutes on the tree of commit ca28248
+and 11.8 minutes on the tree of commit 752ae75, with 35341 and 45591 time points. The clean-clone
+``.ci/run`` of commit b88e479 on it ran 174 minutes of wall time and 1305 minutes of user CPU, and
+crux_shunt ended SIGNOFF FAIL only because runs passed their budgets (``typ`` 45 minutes, every ``dc``
+and ``cmrr`` run 15 minutes). With raised budgets the run of commit 752ae75 took 45 to 52 minutes for a
+``typ`` run and 20 to 24 minutes for a ``dc`` run under full load, and it was stopped unfinished.
+
+The table below gives a 40 us window of ``dc`` at tt (the deck of the run above with ``.tran 100n 40u``
+and ``rusage all``, run by hand in ngspice, four runs at a time; the second block of rows ran beside a
+different set of runs, so its times compare only with each other).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time points
+     - Analysis (s)
+   * - as in commit 752ae75 (``reltol=1e-4``, ``xtrtol=7``)
+     - 9765
+     - 126.8
+   * - ``reltol=1e-3``
+     - 4539
+     - 80.5
+   * - detector stack feeding its timer without a switch
+     - 9386
+     - 119.8
+   * - both
+     - 4373
+     - 61.2
+   * - ``reltol=1e-3`` (again, other load)
+     - 4539
+     - 93.2 (user)
+   * - ``reltol=1e-3``, no switch (again)
+     - 4373
+     - 79.2 (user)
+   * - ``reltol=1e-3``, ``xtrtol=14``
+     - 3462
+     - 76.8 (user)
+   * - ``reltol=1e-3``, ``xtrtol=14``, no switch
+     - 3402
+     - 57.9 (user)
+   * - ``reltol=1e-3``, ``xtrtol=14``, no switch, reset NMOS W 2 L 0.15, options set in the deck
+     - 2972
+     - 63.4 (user)
+
+Three changes were adopted. The missing-clock detector's stacks feed their timers directly and its
+reset NMOS are wider and shorter (design note 47). ``dc``, ``cmrr``, ``cm_step`` and ``typ`` set
+``reltol=1e-3`` and ``xtrtol=14`` in their decks. ``typ`` co-simulates the sequencer as ``dc`` does,
+since at ``reltol=1e-4`` with the 10 ns step limit its kit cells took 45 to 52 minutes a run under
+full load; ``wake`` keeps them at every corner and both common modes. ``wake`` stays at
+``reltol=1e-4``: at ``reltol=1e-3`` its transistor sequencer never released ``rst_bias`` in two runs at
+tt and 0 V (``signoff sim ... wake --corner tt --at vcm=0``, with the detector before and after note 47).
+
+The table below compares the full ``dc`` deck at both tolerances on the same netlist (tt, 2.5 V, mismatch
+samples 1 and 2, ``signoff sim ... dc --corner tt --samples 2 --at vcm=2.5``, extracted core, the two
+pairs run side by side beside six other runs). The samples differ from those of earlier records,
+because removing two devices shifts the draws of the devices after them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Sample 1, 1e-4 / 1e-3
+     - Sample 2, 1e-4 / 1e-3
+   * - offset (signed, uV)
+     - -2.179 / -2.154
+     - 0.530 / 0.533
+   * - gain error (%)
+     - 0.0391 / 0.0402
+     - 0.0210 / 0.0235
+   * - ripple (mV)
+     - 0.672 / 0.633
+     - 0.726 / 0.701
+   * - time points
+     - 40294 / 16423
+     - 40252 / 16421
+   * - run time (s)
+     - 769 / 341
+     - 793 / 356
+
+The same looser tolerance on the tree of commit 752ae75 (reltol only, xtrtol 7) moved the offset of the
+same two draws by 0.026 and 0.005 uV and took 506 to 582 s against 980 s. With the new settings, single
+runs beside about eight others took 328 s for ``cmrr`` at tt (174.9 dB with no mismatch), 359 and 367 s
+for ``cm_step`` at ss_cold (both rows met) and 187 s for ``typ`` at tt (step gain 20.0009).

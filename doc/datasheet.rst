@@ -100,8 +100,9 @@ drawn ``crux_front`` as its extracted layout and every other block as schematic.
 block or loop benches on the schematic leaves, which bias inner nets of the front end or avoid the kit's
 negative noise of an on g5v0d10v5 switch. "Model" means the real-number model with parameters from
 block simulations at the same corner. In ``dc``, ``cmrr`` and ``cm_step`` the synthesised sequencer is
-co-simulated in Icarus through ideal XSPICE bridges, while ``typ`` and ``wake`` simulate its kit cells as
-transistors. The noise is an estimate from the white floor of ``.noise`` on the unchopped loop with the
+co-simulated in Icarus through ideal XSPICE bridges, while ``wake`` simulates its kit cells as
+transistors. In the table's run ``typ`` simulated the kit cells too; it is co-simulated since
+``doc/cpu_time.rst`` section 5. The noise is an estimate from the white floor of ``.noise`` on the unchopped loop with the
 input switches' on-resistance noise added, because ngspice has no periodic noise analysis.
 
 .. include:: datasheet_rows.rst
@@ -123,9 +124,10 @@ spike carries almost no net area, so the tones stay small (design note 46).
 
 The drawn core is also judged alone on its extracted layout (``signoff/crux_front.toml``): zero DRC
 errors, an LVS match, and the row ``front_offset``, the input-referred offset that clock coupling and
-charge injection put on vgp and vgn, at 0, 2.5 and 5 V for five mismatch samples at tt. In the
-sign-off run of commit ca28248 the verdict is SIGNOFF PASS and ``front_offset`` reads 1.03 to 1.64 uV
-against its 50 uV limit (extracted layout).
+charge injection put on vgp and vgn, at 0, 2.5 and 5 V for five mismatch samples at tt, ss_cold and
+ff_hot. In ``signoff run signoff/crux_front.toml`` on commit e3e40b0 the verdict is SIGNOFF PASS and
+``front_offset`` reads 1.04 to 1.86 uV against its 50 uV limit (extracted layout; worst at ff_hot,
+0 V, sample 3).
 
 6. Typical curves
 =================

@@ -231,8 +231,8 @@ In ``wake`` and ``typ`` with the transistor sequencer, ``ch`` missed toggles (at
 122.5 us in one run at tt), the counter lost six counts, and the settling checks failed. The flip-flops'
 internal nodes jumped in the first step after a rising CLK breakpoint that followed a step of 60 to
 80 ns, before ``sclk`` moved, with the alternating ringing of the trapezoidal rule. ``vddl`` sagged only
-as a result. Wire loads on every sequencer net did not remove it, and a 10 ns step limit did. The two
-benches now set that limit, which costs about 1.6 times the time points. The extra chop edge and
+as a result. Wire loads on every sequencer net did not remove it, and a 10 ns step limit did. The
+benches with the transistor sequencer set that limit (``typ`` co-simulates it since note 47), which costs about 1.6 times the time points. The extra chop edge and
 second reset of the first circuit at ff_hot with 5 V were very likely the same artefact.
 
 27. Noise bench without a DC loop
@@ -480,24 +480,25 @@ so the detector draws nothing there.
 
 A first version switched the gates of the PMOS stacks with CLK. The 115 fF of stack gate cost 0.33 uA
 per timer at 1.6 MHz, and the stack on the CLK pin kicked the collapsed ``vddl`` to 0.14 V in power-down.
-The stacks now conduct continuously and a minimum PMOS switch between stack and timer toggles with CLK,
-so a stack draws current only while its timer charges.
+The stacks now conduct continuously and feed their timers directly, and each flows through its timer's
+reset NMOS in the other CLK level (a switch between stack and timer was removed, design note 47).
 
-The table below gives the timeout from the last CLK edge to ``clk_lost``. The tt, ss_cold and ff_hot
-figures for a clock stopped low come from ``bench/blocks/clk_drv_tb.sp``, the others from a hand-run
-deck on the same ``clk_drv`` netlist (schematic).
+The table below gives the timeout from the last CLK edge to ``clk_lost`` with CLK held low, from
+``bench/blocks/clk_drv_tb.sp`` (schematic), run by hand at each corner on the detector of note 47. A
+clock held high was timed on the detector before note 47 only, where it matched the low case within
+0.01 us.
 
-==================  =================  ==================
-Corner              CLK held low (us)  CLK held high (us)
-==================  =================  ==================
-tt                  3.33               3.33
-ss_cold             5.54               5.54
-ff_hot              2.33               2.34
-ss_cold at 1.98 V   2.72               2.72
-ff_hot at 1.62 V    4.07               4.07
-==================  =================  ==================
+==================  =================
+Corner              CLK held low (us)
+==================  =================
+tt                  3.52
+ss_cold             5.76
+ff_hot              2.52
+ss_cold at 1.98 V   2.90
+ff_hot at 1.62 V    4.30
+==================  =================
 
-The shortest timeout is 3.7 CLK periods, and while CLK runs a timer peaks at 0.10 V (tt) against an
+The shortest timeout is 4.0 CLK periods, and while CLK runs a timer peaks at 0.06 V (tt) against an
 inverter threshold near half of VDD. ``clk_lost`` rises by up to 0.38 V for a few nanoseconds while
 ``vddl`` comes up, which ``pd_hold`` covers, and ``srst`` stays low from its release to the clock stop
 at every corner. After the clock returns, ``clk_lost`` clears at the first rising CLK edge and
@@ -646,3 +647,25 @@ tones, reads 0.43 mV in the same run, while the peak deviation from the period m
 stretch target. CH_fb moving Cfb between OUTP and OUTN while the step of the input chopper on Cin
 arrives through the coupled HV gate drive is the likely cause, and was not checked. No fix is built,
 and the item stands in ``signoff/pending``.
+
+
+47. Missing-clock detector too costly to simulate
+=================================================
+
+On the slower machine that now runs CI, the clean-clone ``.ci/run`` took 174 minutes and runs passed
+their budgets, above CI's 120 minutes (``doc/cpu_time.rst`` section 5). A ``dc`` run of the circuit with
+the supervisors took 1.7 times as long as one of commit ca28248 and had 29 % more time points, added mostly
+in the 25 to 75 ns after each CLK edge. The detector of note 41 caused most of them: at each edge a PMOS
+switch reconnected a stack of eight L 8 PMOS to its timer, and the inner nodes of the stack, each a few
+femtofarads behind a long channel, settled over tens of nanoseconds after the edge, while the timer's reset of W 0.42
+L 0.5 cleared 0.8 pF with a time constant of several nanoseconds.
+
+Each stack now feeds its timer directly and conducts in both CLK levels, into the timer or through the
+reset NMOS, and the resets are W 2 L 0.15, which clear a timer within the CLK edge. In a 40 us window
+of ``dc`` at ``reltol=1e-3`` the time points fell from 4539 to 3923 with both changes and to 4373 with
+the switch removed alone. The circuit's behaviour moved little (``bench/blocks/clk_drv_tb.sp``, tt,
+schematic, run by hand before and after): the timeout with CLK held low rose from 3.33 to 3.52 us, the
+timer's peak while CLK runs fell from 0.10 to 0.06 V, and the bench's awake supply current rose from
+0.844 to 0.910 uA. The whole amplifier's ``wake`` at tt and 0 V (``signoff sim signoff/crux_shunt.toml
+wake --corner tt --at vcm=0``, extracted core) reads 50.5 us, 0.028 uV at READY, 57.63 uA awake and
+0.329 nA in power-down on the new detector, against the figures of note 41 before it.

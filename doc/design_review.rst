@@ -286,8 +286,9 @@ The revised plan was read once more against the cases above. The table lists wha
    * - D2
      - The settled-state rule broke the CPU budget.
      - high
-     - Plateaus last only as long as the settling check needs, and the co-simulated benches keep the
-       default transient tolerance (``set xtrtol=7``).
+     - Plateaus last only as long as the settling check needs, and the co-simulated benches run at
+       ``reltol=1e-3`` and ``xtrtol=14``, which moved offset and gain error by at most 0.03 uV and
+       0.003 % in two mismatch draws.
      - ``doc/cpu_time.rst`` records every whole CI run. The summed run time is still about 316 minutes
        (run of ca28248) against the 200-minute budget (``cpu_budget`` in ``signoff/pending``).
    * - D3

@@ -50,14 +50,14 @@ The macro has the ports in the table below, in subcircuit order (`spice/crux_shu
 
 The `.ci/run` of commit ca28248 on a clean clone with an empty HOME passed in 44 minutes of wall time
 on 8 cores, and both configurations ended SIGNOFF PASS: `crux_front` (zero DRC errors, LVS match,
-`front_offset` 1.03 to 1.64 uV, layout fault caught by lvs) and `crux_shunt` (every locked and own row
+`front_offset` 1.03 to 1.64 uV at tt, layout fault caught by lvs; judged at tt, ss_cold and ff_hot since, it reads 1.04 to 1.86 uV in `signoff run signoff/crux_front.toml` on commit e3e40b0) and `crux_shunt` (every locked and own row
 met at every corner and sample, the three planted faults caught). The worst figure of every row at each
 corner, with its source, is in the datasheet, `doc/datasheet.rst` section 5, generated from that run.
 Those figures are of the circuit of ca28248, before the parked HV lines with wake priming, the
 missing-clock detector and the restart stretch in `clk_drv` and the output window in `cm_det` were
 added, and stand until a sign-off run of the current circuit replaces the table.
-In `dc`, `cmrr` and `cm_step` the sequencer is co-simulated in Icarus through ideal XSPICE bridges;
-`typ` and `wake` simulate its kit cells as transistors. The open design items are in `signoff/pending`.
+In `dc`, `cmrr`, `cm_step` and `typ` the sequencer is co-simulated in Icarus through ideal XSPICE
+bridges; `wake` simulates its kit cells as transistors at every corner and both common modes. The open design items are in `signoff/pending`.
 
 ## 4. Use
 
