@@ -244,3 +244,64 @@ The same looser tolerance on the tree of commit 752ae75 (reltol only, xtrtol 7) 
 same two draws by 0.026 and 0.005 uV and took 506 to 582 s against 980 s. With the new settings, single
 runs beside about eight others took 328 s for ``cmrr`` at tt (174.9 dB with no mismatch), 359 and 367 s
 for ``cm_step`` at ss_cold (both rows met) and 187 s for ``typ`` at tt (step gain 20.0009).
+
+The clean-clone ``.ci/run`` of commit 0abf92b (clone beside the project, empty HOME, a bare
+environment) passed on this machine with both configurations at SIGNOFF PASS in 89.9 minutes of wall
+time and 587.7 minutes of user CPU. One hand run of ``mode_clock_stop`` (design note 41) used one core
+beside it for most of that time. The table below gives each bench's runs, summed and longest run time
+from the file times of its run folders, and the budget a run now has, twice the longest run rounded
+up. The run itself had the looser budgets of that commit (``typ`` 20, ``dc`` and ``cmrr`` 25, ``cm_step``
+25, ``rrl`` 15, ``wake`` 70 minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Summed (min)
+     - Longest run (min)
+     - Budget a run (min)
+   * - ``dc``
+     - 45
+     - 289
+     - 7.2
+     - 15
+   * - ``wake``
+     - 6
+     - 195
+     - 33.1
+     - 67
+   * - ``cmrr``
+     - 15
+     - 87
+     - 6.5
+     - 13
+   * - ``rrl``
+     - 3
+     - 19
+     - 8.0
+     - 16
+   * - ``cm_step``
+     - 2
+     - 15
+     - 7.9
+     - 16
+   * - ``typ``
+     - 3
+     - 13
+     - 4.7
+     - 10
+   * - ``model``, ``seq_flow``
+     - 3, 1
+     - about 8, 2.6
+     - 2.5, 2.6
+     - 6, 6
+   * - ``noise``, ``loop``, ``gm1``, ``seq_tb``, ``front``
+     - 3, 3, 3, 1, 45
+     - under 1 each
+     - 0.4, 0.3, 0.1, under 0.1, 0.5
+     - 1, 1, 1, 1, 2
+
+The ``wake`` runs start after ``dc`` and ``cmrr`` in signoff's order of rows and end last, so the
+transistor sequencer's 33 minutes form the tail of the run. The summed run time stays near three times
+the 200 minutes that the specification aims at (``cpu_budget`` in ``signoff/pending``).

@@ -91,30 +91,29 @@ capacitance).
 =============================
 
 The table below gives every row of the sign-off with its limit and its worst figure at each corner,
-over every mismatch sample and common mode that the row runs. Its figures come from the sign-off run of
-commit ca28248, on the circuit before the parked HV lines with wake priming, the missing-clock detector
-and the restart stretch were added to ``clk_drv`` and the output window to ``cm_det`` (section 7). No
-whole sign-off of the current circuit has replaced the table yet. Rows marked stretch gate nothing. The
+over every mismatch sample and common mode that the row runs. Its figures come from the clean-clone CI
+run of commit 0abf92b, on the current circuit (``doc/cpu_time.rst`` section 5). Rows marked stretch
+gate nothing. The
 source column says where each figure comes from. "Extracted core" means the whole amplifier with the
 drawn ``crux_front`` as its extracted layout and every other block as schematic. "Schematic" means
 block or loop benches on the schematic leaves, which bias inner nets of the front end or avoid the kit's
 negative noise of an on g5v0d10v5 switch. "Model" means the real-number model with parameters from
-block simulations at the same corner. In ``dc``, ``cmrr`` and ``cm_step`` the synthesised sequencer is
-co-simulated in Icarus through ideal XSPICE bridges, while ``wake`` simulates its kit cells as
-transistors. In the table's run ``typ`` simulated the kit cells too; it is co-simulated since
-``doc/cpu_time.rst`` section 5. The noise is an estimate from the white floor of ``.noise`` on the unchopped loop with the
+block simulations at the same corner. In ``dc``, ``cmrr``, ``cm_step`` and ``typ`` the synthesised
+sequencer is co-simulated in Icarus through ideal XSPICE bridges, while ``wake`` simulates its kit cells
+as transistors. The noise is an estimate from the white floor of ``.noise`` on the unchopped loop with the
 input switches' on-resistance noise added, because ngspice has no periodic noise analysis.
 
 .. include:: datasheet_rows.rst
 
 The five mismatch samples of the table understate the spread. Over the 30 further draws of ``make mc``
-(tt, 2.5 V common mode, extracted core, run of commit 36d88a7, ``doc/mc_record.rst``) the worst
-``offset`` is 6.08 uV and the worst ``gain_error`` 0.129 %, 3.4 and 2.2 times the worst of the table at
-tt.
+(tt, 2.5 V common mode, extracted core, run of commit 36d88a7, on the detector before design note 47,
+``doc/mc_record.rst``) the worst ``offset`` is 6.08 uV and the worst ``gain_error`` 0.129 %, 2.6 and
+3.2 times the worst of the table at tt.
 
 The ``ripple`` row is the sum of the amplitudes of the 100 kHz and 200 kHz tones of the differential
 output over one chopping period, at zero input and after each full-scale step (``scripts/post_dc.tcl``).
-It is not the peak deviation of the output. At full scale the output carries a short spike at each
+It is not the peak deviation of the output. In the table's run it misses its 2 mV stretch target at
+ss_cold, with 2.115 mV for mismatch sample 3 at 2.5 V common mode. At full scale the output carries a short spike at each
 chopping edge, and its peak deviation from the period mean fails the 2 mV stretch target. In ``dc`` at
 tt, 2.5 V common mode and nominal mismatch (``signoff sim --samples 0``, commit 5c80c29, extracted core)
 the peak deviation is 13.6 mV at +30 mV and at -30 mV, and the output stays more than 2 mV from the
@@ -125,9 +124,8 @@ spike carries almost no net area, so the tones stay small (design note 46).
 The drawn core is also judged alone on its extracted layout (``signoff/crux_front.toml``): zero DRC
 errors, an LVS match, and the row ``front_offset``, the input-referred offset that clock coupling and
 charge injection put on vgp and vgn, at 0, 2.5 and 5 V for five mismatch samples at tt, ss_cold and
-ff_hot. In ``signoff run signoff/crux_front.toml`` on commit e3e40b0 the verdict is SIGNOFF PASS and
-``front_offset`` reads 1.04 to 1.86 uV against its 50 uV limit (extracted layout; worst at ff_hot,
-0 V, sample 3).
+ff_hot. In the clean-clone CI run of commit 0abf92b the verdict is SIGNOFF PASS and ``front_offset``
+reads 1.07 to 1.86 uV against its 50 uV limit (extracted layout; worst at ff_hot, 0 V, sample 3).
 
 6. Typical curves
 =================
@@ -190,7 +188,7 @@ Supervisor             Condition                                   Time to trip
 =====================  ==========================================  ==========================
 Virtual-ground range   vgp or vgn outside vref +- 0.23 V            about 1.5 us
 Output range           OUTP or OUTN outside vcm +- 0.265 VDD        1.1 to 1.9 us
-Missing clock          no CLK edge                                  2.3 to 5.5 us
+Missing clock          no CLK edge                                  2.5 to 5.8 us
 =====================  ==========================================  ==========================
 
 The output check is ignored while the zero-differential reset is held, because the outputs rise from

@@ -504,9 +504,12 @@ inverter threshold near half of VDD. ``clk_lost`` rises by up to 0.38 V for a fe
 at every corner. After the clock returns, ``clk_lost`` clears at the first rising CLK edge and
 ``rst_hv`` rises again 1.24 us after that edge (clk_drv_tb).
 
-In the whole amplifier (``mode_clock_stop``, tt, extracted core) READY falls 3.24 us after CLK is held
-low, when the output is still 0.024 % of full scale from its settled value, and the zero-differential
-reset then holds the output until the clock returns. The table below compares the ``wake`` bench
+In the whole amplifier (``mode_clock_stop``, tt, extracted core, detector of note 47) READY falls
+3.43 us after CLK is held low, with the output's period mean still within 0.001 % of full scale of its
+settled value, and the zero-differential reset then holds the output until the clock returns; READY
+rises again 91.5 us after the clock returns (the run's folder from ``signoff sim
+bench/modes/modes.toml mode_clock_stop --corner tt``, whose ngspice passed the bench's 40-minute budget
+on this machine and was finished by hand in the same folder, judged by ``scripts/record_modes.tcl``). The table below compares the ``wake`` bench
 (extracted core) with the sign-off run of ca28248, taking the worse of the runs at 0 and 5 V
 common mode.
 

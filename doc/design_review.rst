@@ -101,10 +101,10 @@ named beside it.
    * - R11
      - READY stays high if CLK stops while awake.
      - margin risk
-     - A missing-clock detector in ``clk_drv`` restarts the sequence 2.3 to 5.5 us after the last CLK
-       edge (design note 41).
+     - A missing-clock detector in ``clk_drv`` restarts the sequence 2.5 to 5.8 us after the last CLK
+       edge (design notes 41 and 47).
      - ``bench/blocks/clk_drv_tb.sp`` prints the timeout. ``make modes`` stops CLK for 20 us after
-       READY: READY falls 3.2 us later with the output within 0.1 % of full scale and rises once after
+       READY: READY falls 3.4 us later (design note 41) with the output within 0.1 % of full scale and rises once after
        the clock returns (``doc/modes.rst``).
    * - R12
      - Halving the capacitor that sets the bandwidth can raise the phase margin, so the planted
@@ -289,8 +289,9 @@ The revised plan was read once more against the cases above. The table lists wha
      - Plateaus last only as long as the settling check needs, and the co-simulated benches run at
        ``reltol=1e-3`` and ``xtrtol=14``, which moved offset and gain error by at most 0.03 uV and
        0.003 % in two mismatch draws.
-     - ``doc/cpu_time.rst`` records every whole CI run. The summed run time is still about 316 minutes
-       (run of ca28248) against the 200-minute budget (``cpu_budget`` in ``signoff/pending``).
+     - ``doc/cpu_time.rst`` records every whole CI run. The clean-clone run of 0abf92b took 588 minutes
+       of user CPU and 90 minutes of wall time against the 200-minute budget (``cpu_budget`` in
+       ``signoff/pending``).
    * - D3
      - Four time constants fail the 5 uV check after a full-scale swing.
      - medium

@@ -48,14 +48,16 @@ The macro has the ports in the table below, in subcircuit order (`spice/crux_shu
 
 ## 3. Results
 
-The `.ci/run` of commit ca28248 on a clean clone with an empty HOME passed in 44 minutes of wall time
-on 8 cores, and both configurations ended SIGNOFF PASS: `crux_front` (zero DRC errors, LVS match,
-`front_offset` 1.03 to 1.64 uV at tt, layout fault caught by lvs; judged at tt, ss_cold and ff_hot since, it reads 1.04 to 1.86 uV in `signoff run signoff/crux_front.toml` on commit e3e40b0) and `crux_shunt` (every locked and own row
-met at every corner and sample, the three planted faults caught). The worst figure of every row at each
-corner, with its source, is in the datasheet, `doc/datasheet.rst` section 5, generated from that run.
-Those figures are of the circuit of ca28248, before the parked HV lines with wake priming, the
-missing-clock detector and the restart stretch in `clk_drv` and the output window in `cm_det` were
-added, and stand until a sign-off run of the current circuit replaces the table.
+The `.ci/run` of commit 0abf92b on a clean clone with an empty HOME passed in 90 minutes of wall time
+on this 8-core machine (588 minutes of user CPU), and both configurations ended SIGNOFF PASS, with
+every locked and own row met at every corner and sample but the stretch row `ripple` (2.115 mV at
+ss_cold), and the three planted faults of `crux_shunt` and the layout fault of `crux_front` caught.
+`crux_front` had zero DRC errors, an LVS match and `front_offset` 1.07 to 1.86 uV over tt, ss_cold and
+ff_hot (extracted layout). The datasheet, `doc/datasheet.rst` section 5, gives the worst figure of every row at each corner from
+that run, with its source. The earlier `.ci/run` of commit ca28248, on a faster machine, passed in
+44 minutes of wall time with both configurations at SIGNOFF PASS, on the circuit before the parked HV
+lines with wake priming, the missing-clock detector and the restart stretch in `clk_drv` and the output
+window in `cm_det` were added.
 In `dc`, `cmrr`, `cm_step` and `typ` the sequencer is co-simulated in Icarus through ideal XSPICE
 bridges; `wake` simulates its kit cells as transistors at every corner and both common modes. The open design items are in `signoff/pending`.
 
