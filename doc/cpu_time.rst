@@ -270,7 +270,7 @@ up. The run itself had the looser budgets of that commit (``typ`` 20, ``dc`` and
      - 6
      - 195
      - 33.1
-     - 67
+     - 69
    * - ``cmrr``
      - 15
      - 87
@@ -280,7 +280,7 @@ up. The run itself had the looser budgets of that commit (``typ`` 20, ``dc`` and
      - 3
      - 19
      - 8.0
-     - 16
+     - 18
    * - ``cm_step``
      - 2
      - 15
@@ -302,6 +302,11 @@ up. The run itself had the looser budgets of that commit (``typ`` 20, ``dc`` and
      - 0.4, 0.3, 0.1, under 0.1, 0.5
      - 1, 1, 1, 1, 2
 
+The run of commit 056cf82, with budgets at twice the longest runs above, passed on a clean clone in
+86.7 minutes of wall time and 632.7 minutes of user CPU, with both configurations at SIGNOFF PASS
+and no run out of its budget; its longest ``wake`` run took 34.0 minutes and its longest ``rrl`` run
+8.7, so those two budgets now come from it (69 and 18 minutes).
+
 The ``wake`` runs start after ``dc`` and ``cmrr`` in signoff's order of rows and end last, so the
-transistor sequencer's 33 minutes form the tail of the run. The summed run time stays near three times
+transistor sequencer's 33 to 34 minutes form the tail of the run. The summed run time stays near three times
 the 200 minutes that the specification aims at (``cpu_budget`` in ``signoff/pending``).
