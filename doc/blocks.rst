@@ -125,7 +125,8 @@ gate swing. The delays come from an always-on chain of long-channel inverters st
 of long PMOS, one while CLK is low and one while it is high, and each is cleared in the other level.
 When either passes its inverter threshold, ``clk_lost`` restarts the sequence in the same way as
 ``cm_trip``, so READY falls and the wake-up repeats once CLK returns. The timeout is about 3.5 us at tt,
-5.8 us at ss_cold and 2.5 us at ff_hot (``bench/blocks/clk_drv_tb.sp``, schematic). Each stack conducts
+5.8 us at ss_cold and 2.5 us at ff_hot (``bench/blocks/clk_drv_tb.sp``, schematic, run by hand at each
+corner on the netlist of commit 0abf92b, design note 41). Each stack conducts
 all the time while awake, into its timer or through the timer's reset, and nothing flows in power-down
 (design note 47).
 
